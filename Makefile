@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CONFIG := signoff/decisionpipe.toml
+
+.PHONY: all setup sine test check signoff clean
+
+all: sine
+
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir -r requirements.txt
+
+sine: setup
+	signoff sim $(CONFIG) sine --corner tt
+
+test: setup
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

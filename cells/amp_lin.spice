@@ -1,0 +1,55 @@
+.subckt amp_lin INP INN OUTP OUTN CLKA CLKX CLKXB PRE_B TA0 TA1 TA2 TA3 TA4 TA5 VREFP VREFN VDD VSS
+* INPUT PAIR
+XM1 D1 INP S1 VSS sg13_lv_nmos w=1.9u l=0.2u $ gm/Id near 10 at 0.9 V input, gain 2 near 1.05 ns into 160 fF
+XM2 D2 INN S2 VSS sg13_lv_nmos w=1.9u l=0.2u $ matched to XM1
+XR1 S1 X VSS rppd w=1u l=2u $ about 650 ohm, gm*R near 1 with the auxiliary pair doing the rest
+XR2 S2 X VSS rppd w=1u l=2u $ matched to XR1
+
+* OUTPUT SWITCHES
+* They open the drains while the tail is off, so that a precharged input cannot join the two sides of the held output.
+XMC1 OUTP CLKA D1 VSS sg13_lv_nmos w=4u l=0.13u $ wide: acts as a cascode while on, 1 mV of linearity lost at 2 um
+XMC2 OUTN CLKA D2 VSS sg13_lv_nmos w=4u l=0.13u $ matched to XMC1
+
+* TAIL
+* Always on, with its gate on VREFP so that it stays saturated and the drop depends little on the input common mode.
+* The output switches alone start and stop the integration, so the internal nodes discharge to VSS between
+* integrations and every integration starts from the same state.
+XMT X VREFP VSS VSS sg13_lv_nmos w=1.5u l=0.3u $ carries about two thirds of the current, common-mode gain near -1
+
+* AUXILIARY PAIR
+XMA1 X G1 VSS VSS sg13_lv_nmos w=2u l=0.13u $ square-law current that cancels the pair's compression
+XMA2 X G2 VSS VSS sg13_lv_nmos w=2u l=0.13u $ matched to XMA1
+
+* LEVEL SHIFT
+* The gates follow the inputs through the switches while the amplifier waits, and drop by about 0.4 V when the plate
+* steps from VREFP to VREFN at the start of the integration.
+XTN1 INP CLKXB G1 VSS sg13_lv_nmos w=0.5u l=0.13u $ passes the low half of the input range
+XTP1 INP CLKX G1 VDD sg13_lv_pmos w=0.5u l=0.13u $ passes the precharge level
+XTN2 INN CLKXB G2 VSS sg13_lv_nmos w=0.5u l=0.13u $ matched to XTN1
+XTP2 INN CLKX G2 VDD sg13_lv_pmos w=0.5u l=0.13u $ matched to XTP1
+XCS1 G1 PLATE cap_cmim w=2.1u l=2.1u $ 6.9 fF against about 5 fF of gate, 0.45 V of shift
+XCS2 G2 PLATE cap_cmim w=2.1u l=2.1u $ matched to XCS1
+XPP1 PLATE VSS cparasitic c=0.6f $ plate and wiring to substrate
+XPD PLATE CLKX VREFP VDD sg13_lv_pmos w=0.5u l=0.13u $ plate driver, 12 fF load
+XND PLATE CLKX VREFN VSS sg13_lv_nmos w=0.5u l=0.13u $ plate driver, 12 fF load
+
+* PRECHARGE
+XP1 OUTP PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ 400 ohm, settles 180 fF from 0.6 V to 1 mV in 0.5 ns
+XP2 OUTN PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ matched to XP1
+
+* OFFSET TRIM
+* Offset-binary load trim on OUTP. A varactor is inverted, and loads OUTP, while its bit is low. Long and narrow
+* devices keep the overlap capacitance, which no code removes, to about 6 fF.
+XV0 TA0 OUTP TA0 VSS sg13_lv_nmos w=0.15u l=0.25u $ LSB, 0.32 fF on to off, 0.2 % of the load
+XV1 TA1 OUTP TA1 VSS sg13_lv_nmos w=0.3u l=0.25u $ 2 LSB
+XV2 TA2 OUTP TA2 VSS sg13_lv_nmos w=0.3u l=0.44u $ 4 LSB
+XV3 TA3 OUTP TA3 VSS sg13_lv_nmos w=0.45u l=0.57u $ 8 LSB
+XV4 TA4 OUTP TA4 VSS sg13_lv_nmos w=0.6u l=0.82u $ 16 LSB
+XV5 TA5 OUTP TA5 VSS sg13_lv_nmos w=1u l=0.97u $ 32 LSB
+XVB VSS OUTN VSS VSS sg13_lv_nmos w=1u l=1.33u $ balance, equals OUTP's bank at mid code
+
+* WIRING
+XW1 OUTP VSS cparasitic c=2f $ output routing to the next stage
+XW2 OUTN VSS cparasitic c=2f $ matched to XW1
+XW3 X VSS cparasitic c=0.5f $ tail node
+.ends amp_lin

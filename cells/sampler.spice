@@ -1,0 +1,72 @@
+.subckt sampler VINP VINN VSP VSN CLKS ZERO TEST POL VREFP VREFN VDD VSS
+* SAMPLING PHASE
+* PHB is low while tracking. ZERO keeps it high, so that the switches stay open while the input is shorted.
+XIZ1 ZERON ZERO VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static, minimum
+XIZ2 ZERON ZERO VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ static, minimum
+XPH1 PHB CLKS PH1 VSS sg13_lv_nmos w=2u l=0.13u $ NAND series stack, sets the sampling edge
+XPH2 PH1 ZERON VSS VSS sg13_lv_nmos w=2u l=0.13u $ NAND series stack, sets the sampling edge
+XPH3 PHB CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND pull-up
+XPH4 PHB ZERON VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND pull-up
+XIC1 CLKSN CLKS VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ hold phase for the test step and the short
+XIC2 CLKSN CLKS VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ hold phase for the test step and the short
+
+* BOOTSTRAPPED SWITCHES
+XSWP VINP GP VSP VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 50 ps with the source
+XINP VINP GP BOTP VSS sg13_lv_nmos w=1u l=0.13u $ lifts the boost capacitor's bottom to the input
+XBTP BOTP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
+XTPP TOPP GP VDD TOPP sg13_lv_pmos w=1u l=0.13u $ recharges the boost capacitor, well on its top plate
+XGTP TOPP PHB GP TOPP sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
+XGCP GP VDD GMP VSS sg13_lv_nmos w=1u l=0.13u $ cascode, keeps 2 V off the pull-down
+XGDP GMP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
+XCBP TOPP BOTP cap_cmim w=6.3u l=6.3u $ 60 fF, four times the gate it drives
+XPBP BOTP VSS cparasitic c=3f $ bottom plate to substrate
+XSWN VINN GN VSN VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 50 ps with the source
+XINN VINN GN BOTN VSS sg13_lv_nmos w=1u l=0.13u $ lifts the boost capacitor's bottom to the input
+XBTN BOTN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
+XTPN TOPN GN VDD TOPN sg13_lv_pmos w=1u l=0.13u $ recharges the boost capacitor, well on its top plate
+XGTN TOPN PHB GN TOPN sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
+XGCN GN VDD GMN VSS sg13_lv_nmos w=1u l=0.13u $ cascode, keeps 2 V off the pull-down
+XGDN GMN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
+XCBN TOPN BOTN cap_cmim w=6.3u l=6.3u $ 60 fF, four times the gate it drives
+XPBN BOTN VSS cparasitic c=3f $ bottom plate to substrate
+
+* INPUT SHORT
+* Shorts the held input during the tracking phase and opens at the sampling edge, before a test step.
+XSH1 SHORT ZERON VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of ZERON and CLKSN
+XSH2 SHORT CLKSN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of ZERON and CLKSN
+XSH3 SH1 ZERON VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR series stack
+XSH4 SHORT CLKSN SH1 VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR series stack
+XZS VSP SHORT VSN VSS sg13_lv_nmos w=1u l=0.13u $ 1 kOhm, equalizes 200 fF within the 2 ns phase
+
+* TEST STEP
+* One side rises by 0.16 V after the sampling edge: P for POL low, N for POL high.
+XIP1 POLN POL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static, minimum
+XIP2 POLN POL VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ static, minimum
+XTP1 XPT CLKSN TP1 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTP2 TP1 TEST TP2 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTP3 TP2 POLN VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTP4 XPT CLKSN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
+XTP5 XPT TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
+XTP6 XPT POLN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
+XTN1 XNT CLKSN TN1 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTN2 TN1 TEST TN2 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTN3 TN2 POL VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTN4 XNT CLKSN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
+XTN5 XNT TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
+XTN6 XNT POL VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
+XDP1 BPT XPT VREFN VSS sg13_lv_nmos w=0.75u l=0.13u $ test plate driver, 42 fF
+XDP2 BPT XPT VREFP VDD sg13_lv_pmos w=3u l=0.13u $ test plate driver, only 0.8 V of drive
+XDN1 BNT XNT VREFN VSS sg13_lv_nmos w=0.75u l=0.13u $ test plate driver, 42 fF
+XDN2 BNT XNT VREFP VDD sg13_lv_pmos w=3u l=0.13u $ test plate driver, only 0.8 V of drive
+
+* CAPACITORS
+* 200 fF a side in all. The test capacitor is 0.2 of it, for a 0.16 V step on one side.
+XCSP VSP VSS cap_cmim w=9.6u l=9.6u $ main, 140 fF
+XCSN VSN VSS cap_cmim w=9.6u l=9.6u $ main, 140 fF
+XCTP VSP BPT cap_cmim w=5.1u l=5.1u $ test, 40 fF
+XCTN VSN BNT cap_cmim w=5.1u l=5.1u $ test, 40 fF
+XPTP BPT VSS cparasitic c=2f $ bottom plate to substrate
+XPTN BNT VSS cparasitic c=2f $ bottom plate to substrate
+XPSP VSP VSS cparasitic c=3f $ top plates and wiring
+XPSN VSN VSS cparasitic c=3f $ top plates and wiring
+.ends sampler
