@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/decisionpipe.toml
 
-.PHONY: all setup sine test check signoff clean
+.PHONY: all setup sine ramp linearity residue test check signoff clean
 
 all: sine
 
@@ -10,6 +10,9 @@ setup:
 
 sine: setup
 	signoff sim $(CONFIG) sine --corner tt
+
+ramp linearity residue: setup
+	signoff sim benches/long.toml $@ --corner tt
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -23,7 +23,24 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 The table is signoff's spec/table.md of the run named below it. Every figure comes from the schematic netlists of
 the cells, simulated in ngspice; no cell is drawn yet.
 
-RESULTS
+Run: `signoff sim signoff/decisionpipe.toml sine --corner tt` and `signoff sim signoff/decisionpipe.toml comparator
+--corner tt,ss_cold --samples 2` on the committed cells, plus `linearity` from benches/long.toml at tt.
+
+| Row | Limit | Value | Corner |
+|---|---|---|---|
+| sndr_tt, SNDR near fs/2 (128 samples, bin 63) | at least 32 dB | 34.09 dB | tt |
+| SFDR, same record | reported | 38.42 dB | tt |
+| power_tt | at most 3 mW | 1.48 mW | tt |
+| comp_offset_trimmed | at most 3 mV | 0.92 mV | tt, 2 seeds |
+| comp_offset_trimmed | at most 3 mV | 0.57 mV | ss_cold, 2 seeds |
+| comp_trim_range | at least 30 mV | 44.6 mV | tt, 2 seeds |
+| comp_trim_range | at least 30 mV | 35.6 mV | ss_cold, 2 seeds |
+| amp_linearity (stage one, schematic) | at most 5 mV | 4.62 mV | tt |
+| deviation without the auxiliary pair | reported | 10.9 mV | tt |
+| stage three deviation | reported | 22.6 mV | tt |
+
+The whole `signoff run` has not yet been made on this circuit; the rows it has not judged stand in
+signoff/pending.
 
 ## Use
 
@@ -51,7 +68,18 @@ Python 3.11 with NumPy, and make. Only a run whose last line is SIGNOFF PASS is 
 
 ## Simulation cost
 
-CPU
+Measured on this machine (8 cores) for the runs above:
+
+| Bench, one corner | CPU | Wall |
+|---|---|---|
+| sine at tt: trim search (Tamp sweep, six pipeline staircases), comparator search, four 32-sample segments | about 65 min | about 50 min |
+| comparator, one mismatch seed | 0.7 min | 0.7 min |
+| linearity at tt | about 15 min | about 9 min |
+
+The whole-converter transient costs about 50 CPU minutes for each microsecond simulated, against 10 in the plan.
+It has been restructured into 32-sample segments that run side by side and a looser tolerance for pipeline-long
+runs (reltol 1e-3, trtol 20); align is still transistor level. The ramp, linearity and residue benches are in
+benches/long.toml (`make ramp`, `make linearity`, `make residue`) until they fit CI's time.
 
 ## Trim codes
 
