@@ -23,8 +23,9 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 The table is signoff's spec/table.md of the run named below it. Every figure comes from the schematic netlists of
 the cells, simulated in ngspice; no cell is drawn yet.
 
-Run: `signoff sim signoff/decisionpipe.toml sine --corner tt` and `signoff sim signoff/decisionpipe.toml comparator
---corner tt,ss_cold --samples 2` on the committed cells, plus `linearity` from benches/long.toml at tt.
+Runs: `signoff sim signoff/decisionpipe.toml sine --corner tt`; `signoff sim signoff/decisionpipe.toml comparator
+--corner C --samples N` with tt and ss_cold at 2 samples and ff_hot at 3; and the linearity bench at tt, made
+before it moved to benches/long.toml. All on the committed cells.
 
 | Row | Limit | Value | Corner |
 |---|---|---|---|
@@ -35,6 +36,8 @@ Run: `signoff sim signoff/decisionpipe.toml sine --corner tt` and `signoff sim s
 | comp_offset_trimmed | at most 3 mV | 0.57 mV | ss_cold, 2 seeds |
 | comp_trim_range | at least 30 mV | 44.6 mV | tt, 2 seeds |
 | comp_trim_range | at least 30 mV | 35.6 mV | ss_cold, 2 seeds |
+| comp_offset_trimmed | at most 3 mV | 1.39 mV | ff_hot, 3 seeds |
+| comp_trim_range | at least 30 mV | 62.7 mV | ff_hot, 3 seeds |
 | amp_linearity (stage one, schematic) | at most 5 mV | 4.62 mV | tt |
 | deviation without the auxiliary pair | reported | 10.9 mV | tt |
 | stage three deviation | reported | 22.6 mV | tt |
@@ -68,7 +71,7 @@ Python 3.11 with NumPy, and make. Only a run whose last line is SIGNOFF PASS is 
 
 ## Simulation cost
 
-Measured on this machine (8 cores) for the runs above:
+Estimated from the runs above on this machine (8 cores), from their start and end times, not from a CPU counter:
 
 | Bench, one corner | CPU | Wall |
 |---|---|---|
