@@ -47,12 +47,17 @@ def run(deck, folder, name):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment(),
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log = done.stdout
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"ngspice exited with {done.returncode} on {folder / name}.sp")
+    with open(folder / f"{name}.log", "w+") as output:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment(),
+                                   stdout=output, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        output.seek(0)
+        log = output.read()
+    # CPU seconds of this run alone, for the README's table of bench costs
+    (folder / f"{name}.cpu").write_text(f"{usage.ru_utime + usage.ru_stime:.2f}\n")
+    if process.returncode != 0:
+        raise SimulationError(f"ngspice exited with {process.returncode} on {folder / name}.sp")
     if found := ERRORS.search(log):
         line = log[found.start():].lstrip().split("\n", 1)[0].strip()
         raise SimulationError(f"{folder / name}.log: {line}")
