@@ -1,4 +1,4 @@
-* comparator: offset before and after trim, the trim bank's reach and the output latch's deadband
+* comparator: offset before and after trim and the trim bank's reach
 .include levels.spice
 .param vdiff=0 tsign=0 tmag=0 vprev=0 prevon=0
 .param vcm_comparator=0.9
@@ -111,7 +111,9 @@ while gap > 1
 end
 
 * RESIDUAL OFFSETS AND REACH
-* Offsets at the two codes on either side of the threshold, then at the two ends of the bank.
+* Offsets at the two codes on either side of the threshold, then at the two ends of the bank. The codes beside the
+* threshold leave a few millivolts at most, so their bisection starts from +-10 mV with the same 39 uV resolution; an
+* offset beyond that ends on the bracket and fails the trimmed row as it should.
 set index = 0
 foreach code $low $high -31 31
   let magnitude = abs($code)
@@ -126,6 +128,11 @@ foreach code $low $high -31 31
   set lo = -0.08
   set hi = 0.08
   set count = 0
+  if $index < 2
+    set lo = -0.01
+    set hi = 0.01
+    set count = 3
+  end
   while $count < 12
     let mid = ($lo + $hi) / 2
     set mid = "$&mid"
@@ -154,11 +161,9 @@ let below = abs($offset0)
 let above = abs($offset1)
 let trimmed = below
 let trim_code = $low
-set threshold = $offset0
 if above < below
   let trimmed = above
   let trim_code = $high
-  set threshold = $offset1
 end
 
 let reach_down = abs($offset2 - $untrimmed)
@@ -174,59 +179,6 @@ echo "offset_untrimmed_mv = $&offset_untrimmed_mv"
 echo "offset_trimmed_mv = $&offset_trimmed_mv"
 echo "trim_range_mv = $&trim_range_mv"
 echo "trim_code = $&trim_code"
-set code = "$&trim_code"
-
-* DEADBAND
-* At the trimmed code, the output latch read after the DAC edge of a conversion that follows one driven 50 mV the
-* other way. Bisection to 80 uV on the distance from the threshold at which the latch takes the new decision, both
-* ways.
-let magnitude = abs($code)
-let sign = 0
-if $code < 0
-  let sign = 1
-end
-set magnitude = "$&magnitude"
-set sign = "$&sign"
-alterparam tsign = $sign
-alterparam tmag = $magnitude
-alterparam prevon = 1
-set index = 0
-foreach direction 1 -1
-  let previous = -0.05 * $direction
-  set previous = "$&previous"
-  alterparam vprev = $previous
-  set lo = 0
-  set hi = 0.005
-  set count = 0
-  while $count < 6
-    let mid = ($lo + $hi) / 2
-    let level = $threshold + $direction * mid
-    set mid = "$&mid"
-    set level = "$&level"
-    alterparam vdiff = $level
-    reset
-    run
-    meas tran latch_p find v(dp) at=6.2n
-    meas tran latch_n find v(dn) at=6.2n
-    let taken = $direction * (latch_p - latch_n)
-    if taken > 0
-      set hi = $mid
-    else
-      set lo = $mid
-    end
-    let count = $count + 1
-    set count = "$&count"
-  end
-  set band$index = "$hi"
-  let index = $index + 1
-  set index = "$&index"
-end
-let deadband = $band0
-if $band1 > $band0
-  let deadband = $band1
-end
-let deadband_mv = 1000 * deadband
-echo "deadband_mv = $&deadband_mv"
 
 .endc
 .end

@@ -123,14 +123,21 @@ Comparator figures lost to a later run
 Output latch deadband at ss_cold
 --------------------------------
 
-- **Failed:** at ss_cold the output latch keeps the previous decision for inputs up to 2.7 to 3.5 mV from the
-  threshold (``signoff sim signoff/decisionpipe.toml comparator --corner ss_cold --samples 2``), wider than the
-  1 to 2 mV expected. The near-threshold bench (``make decision``) copied the previous decision in all 16 cases
-  within 30 uV, and its DAC and align's flip-flop agreed in every case.
-- **Cause:** with the comparator firing 0.5 ns before the DAC edge, a few millivolts do not regenerate past the
-  output gates' threshold in time at the slow corner.
-- **Still open:** recorded as deadband_mv at every corner for the calibration engine and the model, which must not
-  vote inside it. A faster comparator or a later edge would narrow it.
+- **Failed:** at ss_cold the output latch keeps the previous decision for inputs up to 2.9 mV from the threshold
+  on the schematic comparator, and for every input up to 20 mV on the drawn and extracted one (0.16 mV at tt and
+  0.08 mV at ff_hot extracted). Runs: ``signoff sim signoff/decisionpipe.toml deadband --corner C``, with
+  ``--schematic`` for the schematic figure. The near-threshold bench (``make decision``, schematic comparator)
+  copied the previous decision in all 16 cases within 30 uV, and its DAC and align's flip-flop agreed in every
+  case.
+- **Cause:** the DAC edge closes the output latch 0.5 ns after the comparator fires. On the extracted comparator
+  at ss_cold a 20 mV input resolves the StrongARM 0.36 ns after its clock, and the front gates and the latch need
+  more than the 0.15 ns left. The drawn wiring and the widened trim units load the integrating and output
+  nodes. Inputs of 1 and 5 mV after a -50 mV decision even resolved the wrong way, so the StrongARM also keeps
+  some memory of the last decision at ss_cold (scratch transients of the deadband deck at 1, 5, 20 and 50 mV).
+- **Still open:** the figure is printed once a corner by the deadband bench (row comp_deadband, reported) for
+  the calibration engine and the model, which must not vote inside it. Near the threshold a late decision gives
+  an overrange residue and a code one step off, so the comparator must get faster at ss_cold or the DAC edge
+  later there. Listed in signoff/pending as comparator_deadband.
 
 Plain amplifier below its degeneration rule
 -------------------------------------------
