@@ -68,8 +68,8 @@ set threshold = $untrimmed
 
 * DEADBAND
 * At trim code 0, the output latch read after the DAC edge of a conversion that follows one driven 50 mV the
-* other way. Bisection to 80 uV on the distance from the threshold, up to 20 mV, at which the latch takes the new decision,
-* both ways.
+* other way. Bisection to 80 uV, up to 20 mV, on the distance from the threshold at which the latch takes the new
+* decision, both ways.
 alterparam prevon = 1
 set index = 0
 foreach direction 1 -1
