@@ -12,15 +12,16 @@ RREFN refn_source vrefn {rreference}
 * Every cycle lasts 3 ns. The DAC's own amplifier precharges its outputs for 0.35 ns, the shortest window in the
 * plan (from the operating point in the first cycle), integrates once to bring them to their working common mode,
 * and is idle when the DAC edge comes, except in the fifth cycle, where the edge falls inside the integration as in
-* conversion. The plain amplifiers integrate longer, so that every top plate starts from about the same common mode,
-* because at ss_cold the step moved by 0.5 % for 0.05 V of it. The sixth cycle only precharges.
+* conversion. amp_lin integrates 1.0 ns, a 0.38 V drop at tt, near its drop at gain 2. The plain amplifiers integrate
+* 0.82 ns, which brings their top plates to within 30 mV of amp_lin's at every corner, because at ss_cold the steps
+* move by about 1.8 % for 0.1 V of common mode. The sixth cycle only precharges.
 VPRE pre_source 0 pulse(0 {vdd} 0.4n {tedge} {tedge} 2.55n 3n)
 RPRE pre_source pre_b 50
-VCLKA clka_source 0 pulse(0 {vdd} 0.5n {tedge} {tedge} 0.95n 3n)
+VCLKA clka_source 0 pulse(0 {vdd} 0.5n {tedge} {tedge} 1.0n 3n)
 RCLKA clka_source clka 50
-VCLKXB clkxb_source 0 pulse({vdd} 0 0.5n {tedge} {tedge} 0.95n 3n)
+VCLKXB clkxb_source 0 pulse({vdd} 0 0.5n {tedge} {tedge} 1.0n 3n)
 RCLKXB clkxb_source clkxb 50
-VCLKP clkp_source 0 pulse(0 {vdd} 0.5n {tedge} {tedge} 1.2n 3n)
+VCLKP clkp_source 0 pulse(0 {vdd} 0.5n {tedge} {tedge} 0.82n 3n)
 RCLKP clkp_source clkp 50
 VEDGE edge_source 0 pwl(0 0 1.95n 0 2.0n {vdd} 2.6n {vdd} 2.65n 0 4.95n 0 5.0n {vdd} 5.6n {vdd} 5.65n 0
 + 7.95n 0 8.0n {vdd} 8.6n {vdd} 8.65n 0 10.95n 0 11.0n {vdd} 11.6n {vdd} 11.65n 0 13.0n 0 13.05n {vdd} 14.6n {vdd}
@@ -155,6 +156,7 @@ if m_start < 0.1
 end
 
 * DAC STEPS, TEST STEPS AND SHORTS
+* Memory is the idle level of the second cycle, after the subtraction, against that of the first.
 let top_max = 0
 let index = 1
 while index < 6
@@ -194,6 +196,7 @@ while index < 6
     set missing = 1
   end
   let dac_$stage = 1000 * (d_sb - d_sa)
+  let memory_$stage = 1000 * (t_pb - d_sb)
   let test_$node = 1000 * ((t_pa - t_pb) + (t_nb - t_na)) / 2
   let shift_$node = 1000 * (abs(c_pa - c_pb) + abs(c_na - c_nb) + abs(abs(c_pa - c_pb) - abs(c_na - c_nb))) / 2
   let tau_$node = (z_e3 - z_e2) / 1n
@@ -217,6 +220,11 @@ if $missing = 0
   echo "dac_step_4_mv = $&dac_4"
   echo "dac_step_5_mv = $&dac_5"
   echo "dac_step_spread_pct = $&spread"
+  echo "dac_memory_1_mv = $&memory_1"
+  echo "dac_memory_2_mv = $&memory_2"
+  echo "dac_memory_3_mv = $&memory_3"
+  echo "dac_memory_4_mv = $&memory_4"
+  echo "dac_memory_5_mv = $&memory_5"
   echo "test_step_1_mv = $&test_1"
   echo "test_step_2_mv = $&test_2"
   echo "test_step_3_mv = $&test_3"

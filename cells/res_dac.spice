@@ -90,16 +90,16 @@ XGBN2 BN1 SUB VSS VSS sg13_lv_nmos w=1u l=0.13u $ series stack
 XGBN3 XBN EN VDD VDD sg13_lv_pmos w=2u l=0.13u $ release, 40 ps after EN at ss_cold
 XGBN4 XBN SUB VDD VDD sg13_lv_pmos w=1u l=0.13u $ release
 XDAP1 BAP XAP VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDAP2 BAP XAP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDAP2 BAP XAP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRAP BAP PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 XDBP1 BBP XBP VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDBP2 BBP XBP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDBP2 BBP XBP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRBP BBP PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 XDAN1 BAN XAN VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDAN2 BAN XAN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDAN2 BAN XAN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRAN BAN PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 XDBN1 BBN XBN VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDBN2 BBN XBN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDBN2 BBN XBN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRBN BBN PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 
 * COMMON-MODE UNITS
@@ -139,41 +139,45 @@ XZSN TOPP ZEROB TOPN VSS sg13_lv_nmos w=2u l=0.13u $ carries the short near 0.6 
 XEQ TOPP PRL TOPN VDD sg13_lv_pmos w=8u l=0.13u $ works near VDD only, 8 um leaves 0.1 mV of the kick at ss_cold
 
 * REPLICA OF THE LEVEL SHIFT
-* Amplifier two's input carries its level-shift node through a small transmission gate, whose resistance grows at
-* ss_cold and held back part of that load from the DAC step of CS(2) only. The same load on CS(3) to CS(6) makes the
-* steps follow each other over the corners: CS(2) against CS(4) moved from +0.7 % at ss_cold to -0.7 % at ff_hot
-* without it.
-XLSP1 TOPP VSS GLP VDD sg13_lv_pmos w=0.5u l=0.13u $ as the level-shift PMOS switch of amp_lin
-XLSP2 TOPP VDD GLP VSS sg13_lv_nmos w=0.5u l=0.13u $ as the level-shift NMOS switch of amp_lin
-XLSP3 GLP VREFP cap_cmim w=2.1u l=2.1u $ as the level-shift capacitor
-XLSP4 VSS GLP VSS VSS sg13_lv_nmos w=2u l=0.13u $ as the auxiliary pair's gate
+* A copy of amp_lin's level shift as it stands while amplifier two waits: switches closed, plate on VREFP. That load
+* hangs on CS(2) behind 0.5 um switches whose resistance follows the corner and the plate voltage, so CS(3) to CS(6)
+* carry the same, and a change to amp_lin's level shift must be copied here. With the copy one size behind amp_lin
+* (2.1 um capacitors, 2 um auxiliary gates), D1 against D2 moved from +0.4 % at tt to +0.8 % at ss_cold.
+XLSP1 TOPP VSS GLP VDD sg13_lv_pmos w=0.5u l=0.13u $ as XTP1 of amp_lin
+XLSP2 TOPP VDD GLP VSS sg13_lv_nmos w=0.5u l=0.13u $ as XTN1
+XLSP3 GLP PLR cap_cmim w=2.3u l=2.3u $ as XCS1
+XLSP4 VSS GLP VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ as the auxiliary gate XMA1
 XLSN1 TOPN VSS GLN VDD sg13_lv_pmos w=0.5u l=0.13u $ as XLSP1
 XLSN2 TOPN VDD GLN VSS sg13_lv_nmos w=0.5u l=0.13u $ as XLSP2
-XLSN3 GLN VREFP cap_cmim w=2.1u l=2.1u $ as XLSP3
-XLSN4 VSS GLN VSS VSS sg13_lv_nmos w=2u l=0.13u $ as XLSP4
+XLSN3 GLN PLR cap_cmim w=2.3u l=2.3u $ as XLSP3
+XLSN4 VSS GLN VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ as XLSP4
+XLSD1 PLR VSS VREFP VDD sg13_lv_pmos w=0.5u l=0.13u $ as the plate driver XPD, on while the amplifier waits
+XLSD2 PLR VSS VREFN VSS sg13_lv_nmos w=0.5u l=0.13u $ as XND, off
+XLSW PLR VSS cparasitic c=0.6f $ as XPP1
 
 * CAPACITORS
-* One 16 fF unit makes every switched part: two a half and one each side of a common-mode pair, so that the test
-* level is half the DAC step by construction. A half with its pair is 0.2 of the 160 fF a side, and the gate,
-* junction and wiring loads make up the rest with no fixed capacitor.
-XCAP1 TOPP BAP cap_cmim w=3.21u l=3.21u $ unit, 16 fF
-XCAP2 TOPP BAP cap_cmim w=3.21u l=3.21u $ unit
-XCBP1 TOPP BBP cap_cmim w=3.21u l=3.21u $ unit
-XCBP2 TOPP BBP cap_cmim w=3.21u l=3.21u $ unit
-XCCAP TOPP BCA cap_cmim w=3.21u l=3.21u $ unit
-XCCBP TOPP BCB cap_cmim w=3.21u l=3.21u $ unit
-XCAN1 TOPN BAN cap_cmim w=3.21u l=3.21u $ unit
-XCAN2 TOPN BAN cap_cmim w=3.21u l=3.21u $ unit
-XCBN1 TOPN BBN cap_cmim w=3.21u l=3.21u $ unit
-XCBN2 TOPN BBN cap_cmim w=3.21u l=3.21u $ unit
-XCCAN TOPN BCA cap_cmim w=3.21u l=3.21u $ unit
-XCCBN TOPN BCB cap_cmim w=3.21u l=3.21u $ unit
-XPBAP BAP VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBBP BBP VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBAN BAN VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBBN BBN VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBCA BCA VSS cparasitic c=1.6f $ bottom plates to substrate, 5 %
-XPBCB BCB VSS cparasitic c=1.6f $ bottom plates to substrate, 5 %
+* One unit makes every switched part: two a half and one each side of a common-mode pair, so that the test level is
+* half the DAC step by construction. The gate, junction and wiring loads make up the rest of about 175 fF a side,
+* with no fixed capacitor. The unit sets the step near 314 mV at tt, where twice the sampler's test level stays
+* within 1.1 % of D1 at every corner.
+XCAP1 TOPP BAP cap_cmim w=3.31u l=3.31u $ unit, 17 fF, 16 fF gave a 306 mV step
+XCAP2 TOPP BAP cap_cmim w=3.31u l=3.31u $ unit
+XCBP1 TOPP BBP cap_cmim w=3.31u l=3.31u $ unit
+XCBP2 TOPP BBP cap_cmim w=3.31u l=3.31u $ unit
+XCCAP TOPP BCA cap_cmim w=3.31u l=3.31u $ unit
+XCCBP TOPP BCB cap_cmim w=3.31u l=3.31u $ unit
+XCAN1 TOPN BAN cap_cmim w=3.31u l=3.31u $ unit
+XCAN2 TOPN BAN cap_cmim w=3.31u l=3.31u $ unit
+XCBN1 TOPN BBN cap_cmim w=3.31u l=3.31u $ unit
+XCBN2 TOPN BBN cap_cmim w=3.31u l=3.31u $ unit
+XCCAN TOPN BCA cap_cmim w=3.31u l=3.31u $ unit
+XCCBN TOPN BCB cap_cmim w=3.31u l=3.31u $ unit
+XPBAP BAP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBBP BBP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBAN BAN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBBN BBN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBCA BCA VSS cparasitic c=1.7f $ bottom plates to substrate, 5 %
+XPBCB BCB VSS cparasitic c=1.7f $ bottom plates to substrate, 5 %
 XPTP TOPP VSS cparasitic c=1.5f $ top plates and wiring
 XPTN TOPN VSS cparasitic c=1.5f $ top plates and wiring
 

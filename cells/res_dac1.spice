@@ -90,16 +90,16 @@ XGBN2 BN1 SUB VSS VSS sg13_lv_nmos w=1u l=0.13u $ series stack
 XGBN3 XBN EN VDD VDD sg13_lv_pmos w=2u l=0.13u $ release, 40 ps after EN at ss_cold
 XGBN4 XBN SUB VDD VDD sg13_lv_pmos w=1u l=0.13u $ release
 XDAP1 BAP XAP VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDAP2 BAP XAP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDAP2 BAP XAP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRAP BAP PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 XDBP1 BBP XBP VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDBP2 BBP XBP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDBP2 BBP XBP VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRBP BBP PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 XDAN1 BAN XAN VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDAN2 BAN XAN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDAN2 BAN XAN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRAN BAN PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 XDBN1 BBN XBN VREFN VSS sg13_lv_nmos w=1u l=0.13u $ holds the rest level
-XDBN2 BBN XBN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 32 fF in 0.3 ns at ss_cold
+XDBN2 BBN XBN VREFP VDD sg13_lv_pmos w=6u l=0.13u $ only 0.8 V of drive, 34 fF in 0.3 ns at ss_cold
 XRBN BBN PRE VREFN VSS sg13_lv_nmos w=3u l=0.13u $ return, overrides the driver PMOS until EN falls
 
 * COMMON-MODE UNITS
@@ -138,29 +138,34 @@ XZSP TOPP ZERON TOPN VDD sg13_lv_pmos w=4u l=0.13u $ carries the short above mid
 XZSN TOPP ZEROB TOPN VSS sg13_lv_nmos w=2u l=0.13u $ carries the short near 0.6 V, tau under 0.25 ns at ss_cold
 XEQ TOPP PRL TOPN VDD sg13_lv_pmos w=8u l=0.13u $ works near VDD only, 8 um leaves 0.1 mV of the kick at ss_cold
 
+* INPUT PAIR MAKE-UP
+* CS(2) is loaded by amp_lin's input pair (1.9 um by 0.2 um) where CS(3) to CS(6) see amp's (4.5 um by 0.13 um). A gate
+* makes up the difference, so that D1 follows the other steps over the MOS corners as the pair itself does.
+XPAIRP VSS TOPP VSS VSS sg13_lv_nmos w=1.75u l=0.13u $ 2 um left D1 0.3 % below D2 at every corner
+XPAIRN VSS TOPN VSS VSS sg13_lv_nmos w=1.75u l=0.13u $ as XPAIRP
+
 * CAPACITORS
-* One 16 fF unit makes every switched part: two a half and one each side of a common-mode pair, so that the test
-* level is half the DAC step by construction. A half with its pair is 0.2 of the 160 fF a side, and the gate,
-* junction and wiring loads make up the rest with no fixed capacitor. Amplifier two's level shift stands in for the
-* replica of res_dac, and the units are 1 % smaller than there, which brings D1 to the other steps.
-XCAP1 TOPP BAP cap_cmim w=3.195u l=3.195u $ unit, 16 fF
-XCAP2 TOPP BAP cap_cmim w=3.195u l=3.195u $ unit
-XCBP1 TOPP BBP cap_cmim w=3.195u l=3.195u $ unit
-XCBP2 TOPP BBP cap_cmim w=3.195u l=3.195u $ unit
-XCCAP TOPP BCA cap_cmim w=3.195u l=3.195u $ unit
-XCCBP TOPP BCB cap_cmim w=3.195u l=3.195u $ unit
-XCAN1 TOPN BAN cap_cmim w=3.195u l=3.195u $ unit
-XCAN2 TOPN BAN cap_cmim w=3.195u l=3.195u $ unit
-XCBN1 TOPN BBN cap_cmim w=3.195u l=3.195u $ unit
-XCBN2 TOPN BBN cap_cmim w=3.195u l=3.195u $ unit
-XCCAN TOPN BCA cap_cmim w=3.195u l=3.195u $ unit
-XCCBN TOPN BCB cap_cmim w=3.195u l=3.195u $ unit
-XPBAP BAP VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBBP BBP VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBAN BAN VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBBN BBN VSS cparasitic c=1.6f $ bottom plate to substrate, 5 %
-XPBCA BCA VSS cparasitic c=1.6f $ bottom plates to substrate, 5 %
-XPBCB BCB VSS cparasitic c=1.6f $ bottom plates to substrate, 5 %
+* One unit makes every switched part: two a half and one each side of a common-mode pair, so that the test level is
+* half the DAC step by construction. Amplifier two's level shift stands in for the replica of res_dac and the gate
+* above for amp's larger pair, so the unit is the same as in res_dac.
+XCAP1 TOPP BAP cap_cmim w=3.31u l=3.31u $ unit, 17 fF, as res_dac
+XCAP2 TOPP BAP cap_cmim w=3.31u l=3.31u $ unit
+XCBP1 TOPP BBP cap_cmim w=3.31u l=3.31u $ unit
+XCBP2 TOPP BBP cap_cmim w=3.31u l=3.31u $ unit
+XCCAP TOPP BCA cap_cmim w=3.31u l=3.31u $ unit
+XCCBP TOPP BCB cap_cmim w=3.31u l=3.31u $ unit
+XCAN1 TOPN BAN cap_cmim w=3.31u l=3.31u $ unit
+XCAN2 TOPN BAN cap_cmim w=3.31u l=3.31u $ unit
+XCBN1 TOPN BBN cap_cmim w=3.31u l=3.31u $ unit
+XCBN2 TOPN BBN cap_cmim w=3.31u l=3.31u $ unit
+XCCAN TOPN BCA cap_cmim w=3.31u l=3.31u $ unit
+XCCBN TOPN BCB cap_cmim w=3.31u l=3.31u $ unit
+XPBAP BAP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBBP BBP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBAN BAN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBBN BBN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
+XPBCA BCA VSS cparasitic c=1.7f $ bottom plates to substrate, 5 %
+XPBCB BCB VSS cparasitic c=1.7f $ bottom plates to substrate, 5 %
 XPTP TOPP VSS cparasitic c=1.5f $ top plates and wiring
 XPTN TOPN VSS cparasitic c=1.5f $ top plates and wiring
 
