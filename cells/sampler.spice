@@ -9,34 +9,45 @@ XPH3 PHB CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND pull-up
 XPH4 PHB ZERON VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND pull-up
 XIC1 CLKSN CLKS VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ hold phase for the test step and the short
 XIC2 CLKSN CLKS VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ hold phase for the test step and the short
+XIT1 PHT PHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tracking phase for the boost PMOS gate drive
+XIT2 PHT PHB VDD VDD sg13_lv_pmos w=1u l=0.13u $ tracking phase for the boost PMOS gate drive
 
 * BOOTSTRAPPED SWITCHES
+* The PMOS from the boost capacitor to the switch gate takes its own gate (LINK) from the bottom plate while
+* tracking and from VDD in hold, so that it never sees more than VDD across its oxide.
 XSWP VINP GP VSP VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 50 ps with the source
-XINP VINP GP BOTP VSS sg13_lv_nmos w=1u l=0.13u $ lifts the boost capacitor's bottom to the input
+XINP VINP GP BOTP VSS sg13_lv_nmos w=2u l=0.13u $ lifts the bottom plate to the input, ends its dip as tracking starts
 XBTP BOTP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
-XTPP TOPP GP VDD TOPP sg13_lv_pmos w=1u l=0.13u $ recharges the boost capacitor, well on its top plate
-XGTP TOPP PHB GP TOPP sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
-XGCP GP VDD GMP VSS sg13_lv_nmos w=1u l=0.13u $ cascode, keeps 2 V off the pull-down
+XTPP TOPP GP VDD TOPP sg13_lv_pmos w=3u l=0.13u $ recharges the boost capacitor, and keeps the bottom plate dip small
+XGTP TOPP LINKP GP TOPP sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
+XLUP LINKP PHT VDD VDD sg13_lv_pmos w=1u l=0.13u $ turns the boost PMOS off in hold
+XLDP LINKP PHT BOTP VSS sg13_lv_nmos w=0.5u l=0.13u $ starts tracking from the discharged bottom plate
+XLFP LINKP GP BOTP VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input once the gate is boosted
+XGCP GP VDD GMP VSS sg13_lv_nmos w=3u l=0.13u $ cascode, three times the pull-down to keep under 1.5 V at the edge
 XGDP GMP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
-XCBP TOPP BOTP cap_cmim w=6.3u l=6.3u $ 60 fF, four times the gate it drives
+XCBP TOPP BOTP cap_cmim w=7u l=7u $ 75 fF, about four times the gate node
 XPBP BOTP VSS cparasitic c=3f $ bottom plate to substrate
 XSWN VINN GN VSN VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 50 ps with the source
-XINN VINN GN BOTN VSS sg13_lv_nmos w=1u l=0.13u $ lifts the boost capacitor's bottom to the input
+XINN VINN GN BOTN VSS sg13_lv_nmos w=2u l=0.13u $ lifts the bottom plate to the input, ends its dip as tracking starts
 XBTN BOTN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
-XTPN TOPN GN VDD TOPN sg13_lv_pmos w=1u l=0.13u $ recharges the boost capacitor, well on its top plate
-XGTN TOPN PHB GN TOPN sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
-XGCN GN VDD GMN VSS sg13_lv_nmos w=1u l=0.13u $ cascode, keeps 2 V off the pull-down
+XTPN TOPN GN VDD TOPN sg13_lv_pmos w=3u l=0.13u $ recharges the boost capacitor, and keeps the bottom plate dip small
+XGTN TOPN LINKN GN TOPN sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
+XLUN LINKN PHT VDD VDD sg13_lv_pmos w=1u l=0.13u $ turns the boost PMOS off in hold
+XLDN LINKN PHT BOTN VSS sg13_lv_nmos w=0.5u l=0.13u $ starts tracking from the discharged bottom plate
+XLFN LINKN GN BOTN VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input once the gate is boosted
+XGCN GN VDD GMN VSS sg13_lv_nmos w=3u l=0.13u $ cascode, three times the pull-down to keep under 1.5 V at the edge
 XGDN GMN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
-XCBN TOPN BOTN cap_cmim w=6.3u l=6.3u $ 60 fF, four times the gate it drives
+XCBN TOPN BOTN cap_cmim w=7u l=7u $ 75 fF, about four times the gate node
 XPBN BOTN VSS cparasitic c=3f $ bottom plate to substrate
 
 * INPUT SHORT
 * Shorts the held input during the tracking phase and opens at the sampling edge, before a test step. A transmission
-* gate, with the PMOS doing most of the work at the 0.9 V input common mode.
+* gate, with the PMOS doing most of the work at the 0.9 V input common mode. The rising edge of ZERON lifts the
+* floating SH1 above VDD, so XSH3 is kept small and XSH4 wide.
 XSH1 SHORT ZERON VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of ZERON and CLKSN
 XSH2 SHORT CLKSN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR of ZERON and CLKSN
-XSH3 SH1 ZERON VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR series stack
-XSH4 SHORT CLKSN SH1 VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR series stack
+XSH3 SH1 ZERON VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ NOR series stack, small against XSH4
+XSH4 SHORT CLKSN SH1 VDD sg13_lv_pmos w=1u l=0.13u $ NOR series stack, keeps SH1 under 1.5 V after ZERO falls
 XSH5 SHORTB SHORT VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives the PMOS gate
 XSH6 SHORTB SHORT VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives the PMOS gate
 XZSP VSP SHORTB VSN VDD sg13_lv_pmos w=3u l=0.13u $ tau 0.19 ns at ss_cold on 200 fF a side
@@ -44,18 +55,20 @@ XZSN VSP SHORT VSN VSS sg13_lv_nmos w=1u l=0.13u $ helps only below mid-rail
 
 * TEST STEP
 * After the sampling edge one side rises and the other falls by half the test level: P rises for POL low, N for
-* POL high. Each falling capacitor follows the inverse of the other side's rising one.
+* POL high. Each falling capacitor follows the inverse of the other side's rising one. CLKSN is at the foot of each
+* NAND3 stack, so that the inner nodes sit near VDD while TEST and POL change during tracking. With CLKSN at the top
+* they sat at VSS and were pulled 0.3 V below it, which put 1.61 V across the top device at ff_hot.
 XIP1 POLN POL VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ static, minimum
 XIP2 POLN POL VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ static, minimum
-XTP1 XPT CLKSN TP1 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
-XTP2 TP1 TEST TP2 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
-XTP3 TP2 POLN VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTP1 XPT TEST TP1 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTP2 TP1 POLN TP2 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTP3 TP2 CLKSN VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
 XTP4 XPT CLKSN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
 XTP5 XPT TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
 XTP6 XPT POLN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
-XTN1 XNT CLKSN TN1 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
-XTN2 TN1 TEST TN2 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
-XTN3 TN2 POL VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTN1 XNT TEST TN1 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTN2 TN1 POL TN2 VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
+XTN3 TN2 CLKSN VSS VSS sg13_lv_nmos w=0.75u l=0.13u $ series stack, NAND3
 XTN4 XNT CLKSN VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
 XTN5 XNT TEST VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
 XTN6 XNT POL VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ NAND3 pull-up
