@@ -240,9 +240,27 @@ Unequal DAC steps
   CS(2) through a switch whose resistance follows the corner.
 - **Fix:** every switched capacitor is one 16 fF unit (res_dac1's 1 % smaller), with no fixed capacitor, and
   res_dac carries a replica of amp_lin's level-shift input load. With the amplifiers of that time the steps were
-  0.13, 0.17 and 0.07 % apart at tt, ss_cold and ff_hot. With the reworked amplifiers merged they are 1.43 % apart
-  at tt (``signoff sim signoff/decisionpipe.toml steps --corner tt``), because the steps follow the top plates'
-  common mode, which the amplifiers set. The units must be retuned. Still open.
+  0.13, 0.17 and 0.07 % apart at tt, ss_cold and ff_hot.
+
+DAC steps after the amplifier rework
+------------------------------------
+
+- **Failed:** with the reworked amplifiers the steps were 1.43, 3.34 and 1.85 % apart at tt, ss_cold and ff_hot
+  (``signoff sim signoff/decisionpipe.toml steps --corner C`` at commit f4dad47).
+- **Cause:** three things. The bench integrated the plain amplifiers 1.2 ns, which now drops their plates 0.62 V
+  at tt, so CS(4) to CS(6) sat 0.23 V below CS(2) and CS(3), and a step grows 0.6 % for 0.1 V of plate voltage
+  at tt. res_dac's level-shift replica still copied the earlier amp_lin. CS(2) carries amp_lin's smaller input
+  pair, which the old 1 % smaller units of res_dac1 had only made up against the old replica.
+- **Fix:** the plain amplifiers integrate 0.82 ns in the bench, which puts every top plate within 30 mV of the
+  others. The replica is an exact copy of amp_lin's level shift, plate driver included. res_dac1 has the same
+  17 fF units as res_dac (3.31 um, for a 314 mV step at tt) and a 1.75 um NMOS gate on each top plate for amp's
+  larger pair. The steps are now 0.08, 0.12 and 0.09 % apart (same command at commit edbde44), and the bench
+  prints dac_memory_k_mv, at most 0.31 mV.
+- **Still open:** in conversion the plain amplifiers drop about 80 mV more than amp_lin at gain 2, and at ss_cold
+  a step moves 1.8 % for 0.1 V of plate common mode, most of it through amp_lin's level-shift switches, which are
+  nearly off there. At the conversion common modes the steps are 0.42, 0.85 and 0.28 % apart (scratch cycle of
+  the steps deck with the plain amplifiers at their gain-2 drop). Wider level-shift switches in amp_lin and its
+  replica halve that slope.
 
 Single-sided test level and slow input short
 --------------------------------------------
@@ -258,11 +276,19 @@ Device voltages
 ---------------
 
 - **Failed:** the top plates reach 1.419 V at ff_hot from clock feedthrough when the precharge releases, and the
-  sampler's XGTP and XGTN see 2.03 V from gate to source at ff_hot while tracking.
+  sampler's boost PMOS XGTP and XGTN had their gates on PHB, 0 V while tracking, so they saw 2.10 V gate to source
+  at ff_hot. XTN1 saw 1.61 V drain to source at ff_hot and XSH4 1.53 V at ss_cold_high.
 - **Rating:** the kit's process specification gives 1.65 V gate to source for the thin-oxide devices, and its lv
   MOS model notes give 1.5 V drain to source. The amplifier's idle cascode sees the whole plate voltage, so the
   plates keep 81 mV below 1.5 V.
-- **Still open:** the sampler's boost PMOS are overstressed, as they were in the first circuit.
+- **Fix:** the boost PMOS gate is a node that a PMOS pulls to VDD in hold and two NMOS join to the bottom plate,
+  that is to the input, while tracking, as in the classic bootstrapped switch. Larger recharge PMOS (3 um) and
+  cascodes (3 um) stop the bottom plate dipping 0.23 V below VSS as tracking starts and keep the cascode under
+  1.5 V at the sampling edge. CLKSN sits at the foot of the test NAND3 stacks. The worst device voltage is now
+  1.435 V at ff_hot and 1.470 V at ss_cold_high (scratch transient of the sampler with its loads on 50 ohm
+  sources, slow and near-Nyquist full-scale inputs, TEST in both polarities and one ZERO cycle).
+- **Moved:** the test step fell 0.45 % at tt, and the test common-mode shift at ss_cold rose from 2.6 to 4.9 mV
+  (``signoff sim signoff/decisionpipe.toml steps --corner C``).
 
 Attempts on rows still missed
 -----------------------------
