@@ -1,3 +1,5 @@
+import sys
+
 import numpy as np
 
 from . import bench, characterise, convert, measure
@@ -21,12 +23,17 @@ def main():
     plan, _, _ = characterise.characterise(context)
     trims = plan.trims
     bin_ = measure.coherent_bin(SAMPLES, 1 / bench.PERIOD, NEAR / bench.PERIOD)
-    codes, power = convert.run(context, "sine", lambda delay: sources(bin_, delay), SAMPLES, trims)
+    # With --logic align runs as logic, for configurations that judge the SNDR alone; power needs its transistors.
+    if sys.argv[1:] not in ([], ["--logic"]):
+        raise SystemExit(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --logic")
+    logic = sys.argv[1:] == ["--logic"]
+    codes, power = convert.run(context, "sine", lambda delay: sources(bin_, delay), SAMPLES, trims, logic=logic)
     np.savetxt(context.folder / "sine_codes.txt", codes, fmt="%d")
     result = measure.spectrum(codes, signal_bin=bin_)
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
+    if not logic:
+        print(f"power_mw = {power * 1e3:.4f}")
     for k, gain in enumerate(plan.gains, 1):
         print(f"predicted_gain_{k} = {gain:.5f}")
 
