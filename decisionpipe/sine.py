@@ -19,14 +19,14 @@ def sources(bin_, delay, samples=SAMPLES):
 
 
 def main():
-    context = bench.Context.from_environment()
-    plan, _, _ = characterise.characterise(context)
-    trims = plan.trims
-    bin_ = measure.coherent_bin(SAMPLES, 1 / bench.PERIOD, NEAR / bench.PERIOD)
     # With --logic align runs as logic, for configurations that judge the SNDR alone; power needs its transistors.
     if sys.argv[1:] not in ([], ["--logic"]):
         raise SystemExit(f"unknown arguments {' '.join(sys.argv[1:])}; the only one is --logic")
     logic = sys.argv[1:] == ["--logic"]
+    context = bench.Context.from_environment()
+    plan, _, _ = characterise.characterise(context)
+    trims = plan.trims
+    bin_ = measure.coherent_bin(SAMPLES, 1 / bench.PERIOD, NEAR / bench.PERIOD)
     codes, power = convert.run(context, "sine", lambda delay: sources(bin_, delay), SAMPLES, trims, logic=logic)
     np.savetxt(context.folder / "sine_codes.txt", codes, fmt="%d")
     result = measure.spectrum(codes, signal_bin=bin_)
