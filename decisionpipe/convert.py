@@ -75,13 +75,14 @@ wrdata {name}.txt {' '.join(vectors)}
     return codes, power
 
 
-def run(context, name, sources, samples, trims, workers=bench.WORKERS, logic=False):
-    """A record of `samples` conversions, cut into segments that run side by side, and its average power."""
-    starts = list(range(0, samples, SEGMENT))
+def run(context, name, sources, samples, trims, workers=bench.WORKERS, logic=False, length=SEGMENT):
+    """A record of `samples` conversions, cut into segments of `length` that run side by side, and its average
+    power. Each segment repeats the warm-up conversions and the pipeline's latency, so longer ones cost less."""
+    starts = list(range(0, samples, length))
     jobs = [lambda first=first: segment(context, f"{name}_{first:03d}", sources(first * PERIOD),
-                                        min(SEGMENT, samples - first), trims, logic) for first in starts]
+                                        min(length, samples - first), trims, logic) for first in starts]
     results = ngspice.parallel(jobs, workers)
     codes = np.concatenate([codes for codes, _ in results])
     lengths = [len(codes) for codes, _ in results]
-    power = sum(power * length for (_, power), length in zip(results, lengths)) / samples
+    power = sum(power * count for (_, power), count in zip(results, lengths)) / samples
     return codes, power

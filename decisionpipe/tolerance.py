@@ -2,14 +2,14 @@ import numpy as np
 
 from . import bench, characterise, convert, ngspice, ramp
 
-SEGMENT = 8
+# The segment through mid-scale, where stage one's decision changes
+FIRST = ramp.SAMPLES // 2 - convert.SEGMENT // 2
 
 
 def main():
     context = bench.Context.from_environment()
     plan, _, _ = characterise.characterise(context)
-    first = SEGMENT * convert.SEGMENT
-    sources = ramp.sources(first * bench.PERIOD)
+    sources = ramp.sources(FIRST * bench.PERIOD)
     runs = ngspice.parallel([
         lambda: convert.segment(context, "loose", sources, convert.SEGMENT, plan.trims, logic=True),
         lambda: convert.segment(context, "tight", sources, convert.SEGMENT, plan.trims, logic=True,
