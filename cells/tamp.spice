@@ -1,37 +1,43 @@
-.subckt tamp START TG0 TG1 TG2 TG3 TG4 TG5 TG6 TG7 CLKA PRE_B CLKX CLKXB VDD VSS
+.subckt tamp START TG0 TG1 TG2 TG3 TG4 TG5 TG6 TG7 CLKA PRE_B CLKX CLKXB VREFP VDD VSS
+
+* RAMP CURRENT
+* The ramp is charged from a copy of the amplifiers' tail current, so Tamp stretches where the tails and the
+* amplifiers' transconductance are weak. A plain copy overshoots, because Gm moves less than the tail current over
+* the corners. The trip near VDD - |Vtp| and the slow detector edge take back the excess.
+XN1 bias VREFP VSS VSS sg13_lv_nmos w=0.15u l=1.5u $ 5.3 uA at tt, moves with amp_lin's tail within 1 % at ss_cold and ff_hot
+XP1 bias bias VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ mirror input, long for matching
+XP2 source bias VDD VDD sg13_lv_pmos w=4u l=0.5u $ eight times the replica, sets Tamp near 1.0 ns at code 128 and tt
+XP3 ramp start_n source VDD sg13_lv_pmos w=1u l=0.13u $ passes the ramp current while START is high
 
 * RAMP
-* The ramp resistor is fed from START itself, so the phase driver supplies the ramp charge and no
-* switch sits in the timing path. The timing then rests on rppd and cap_cmim, not on a MOS current.
-XR1 START ramp VSS rppd w=0.5u l=60u $ 31 kohm, about 15 ps per fF of ramp load
-XN1 start_n START VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives only the reset device
-XP1 start_n START VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives only the reset device
-XN2 ramp start_n VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties the largest ramp load well inside the low phase
+XN2 start_n START VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ drives only the switch and the reset device
+XP4 start_n START VDD VDD sg13_lv_pmos w=1u l=0.13u $ drives only the switch and the reset device
+XN3 ramp start_n VSS VSS sg13_lv_nmos w=1u l=0.13u $ empties the largest ramp load well inside the low phase
 XC1 ramp VSS cap_cmim w=1.495u l=1.495u $ sets Tamp at code 0
 XW1 ramp VSS cparasitic c=2f $ ramp wiring and top plates
 
 * GAIN TRIM, BITS 0 TO 3
 * Each LSB is a minimum cmim in series with a bottom-plate cap, so its load step is Ca^2/(Ca+Cb).
 * The switch only shorts the bottom plate, and its width keeps Ron*Cb far below the ramp time.
-XN3 trim0 TG0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ keeps Ron*Cb near 10 ps
+XN4 trim0 TG0 VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ keeps Ron*Cb near 10 ps
 XC2 ramp trim0 cap_cmim w=1.14u l=1.15u $ minimum cmim
 XC3 trim0 VSS cap_cmim w=4.04u l=4.04u $ step 1/32 of a unit
 XW2 trim0 VSS cparasitic c=0.75f $ plates and wiring
-XN4 trim1 TG1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ keeps Ron*Cb near 10 ps
+XN5 trim1 TG1 VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ keeps Ron*Cb near 10 ps
 XC4 ramp trim1 cap_cmim w=1.14u l=1.15u $ minimum cmim
 XC5 trim1 VSS cap_cmim w=2.69u l=2.69u $ step 1/16 of a unit
 XW3 trim1 VSS cparasitic c=0.47f $ plates and wiring
-XN5 trim2 TG2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps Ron*Cb near 10 ps
+XN6 trim2 TG2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps Ron*Cb near 10 ps
 XC6 ramp trim2 cap_cmim w=1.14u l=1.15u $ minimum cmim
 XC7 trim2 VSS cap_cmim w=1.655u l=1.655u $ step 1/8 of a unit
 XW4 trim2 VSS cparasitic c=0.33f $ plates and wiring
-XN6 trim3 TG3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small Cb needs no width
+XN7 trim3 TG3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ small Cb needs no width
 XC8 ramp trim3 cap_cmim w=1.275u l=1.275u $ step 1/4 of a unit
 XC9 trim3 VSS cap_cmim w=1.195u l=1.195u $ near minimum area
 XW5 trim3 VSS cparasitic c=0.30f $ plates and wiring
 
 * GAIN TRIM, BIT 4
-XN7 trim4 TG4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
+XN8 trim4 TG4 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ minimum switch
 XC10 ramp trim4 cap_cmim w=1.355u l=1.355u $ half a unit, trimmed for the junction of its switch
 XW6 trim4 VSS cparasitic c=0.26f $ plates and wiring
 
@@ -39,14 +45,14 @@ XW6 trim4 VSS cparasitic c=0.26f $ plates and wiring
 * Bits 5, 6 and 7 are 1, 2 and 4 copies of one unit cell (cap, switch finger, bottom-plate wire), so
 * every parasitic scales with the bit weight and the mid-code steps depend only on the unit matching
 * bits 0 to 4. A thermometer group would need a decoder of more devices than the whole delay line.
-XN8 trim5 TG5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=1 $ unit switch
+XN9 trim5 TG5 VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=1 $ unit switch
 XC11 ramp trim5 cap_cmim w=1.89u l=1.89u $ unit, 32 LSB
 XW7 trim5 VSS cparasitic c=0.31f $ one unit of plate and wiring
-XN9 trim6 TG6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=2 $ two unit switches
+XN10 trim6 TG6 VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=2 $ two unit switches
 XC12 ramp trim6 cap_cmim w=1.89u l=1.89u $ unit
 XC13 ramp trim6 cap_cmim w=1.89u l=1.89u $ unit
 XW8 trim6 VSS cparasitic c=0.63f $ two units of plate and wiring
-XN10 trim7 TG7 VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=4 $ four unit switches
+XN11 trim7 TG7 VSS VSS sg13_lv_nmos w=0.4u l=0.13u m=4 $ four unit switches
 XC14 ramp trim7 cap_cmim w=1.89u l=1.89u $ unit
 XC15 ramp trim7 cap_cmim w=1.89u l=1.89u $ unit
 XC16 ramp trim7 cap_cmim w=1.89u l=1.89u $ unit
@@ -54,31 +60,31 @@ XC17 ramp trim7 cap_cmim w=1.89u l=1.89u $ unit
 XW9 trim7 VSS cparasitic c=1.25f $ four units of plate and wiring
 
 * TRIP DETECTOR
-* A ratioed stage, so the trip sits where the PMOS turns off. That point moves down with a slow
-* corner and cancels most of the slower logic, and it draws about 25 uA while the ramp rises.
-XP2 trip_b ramp VDD VDD sg13_lv_pmos w=0.7u l=0.13u $ outweighs the pull-down until the ramp nears VDD-|Vtp|
-XN11 trip_b START VSS VSS sg13_lv_nmos w=0.2u l=1u $ weak pull-down, limits the static current
-XN12 trip trip_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ sharpens the slow detector edge
-XP3 trip trip_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ sharpens the slow detector edge
-XN13 stop_b trip VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ second sharpening stage
-XP4 stop_b trip VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ second sharpening stage
+* A ratioed stage that trips where its PMOS turns off. The weak pull-down then empties TRIP_B slowly, and that
+* delay grows at the slow corner, which is part of the tracking above.
+XP5 trip_b ramp VDD VDD sg13_lv_pmos w=0.7u l=0.13u $ outweighs the pull-down until the ramp nears VDD-|Vtp|
+XN12 trip_b START VSS VSS sg13_lv_nmos w=0.15u l=2.7u $ weak pull-down, sets the detector's share of Tamp
+XN13 trip trip_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ sharpens the slow detector edge
+XP6 trip trip_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ sharpens the slow detector edge
+XN14 stop_b trip VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ second sharpening stage
+XP7 stop_b trip VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ second sharpening stage
 
 * OUTPUTS
-XN14 CLKXB START run_mid VSS sg13_lv_nmos w=3u l=0.13u $ CLKA rises two gates after START
-XN15 run_mid stop_b VSS VSS sg13_lv_nmos w=3u l=0.13u $ stack matched to the START device
-XP5 CLKXB START VDD VDD sg13_lv_pmos w=3u l=0.13u $ ends CLKA when START falls
-XP6 CLKXB stop_b VDD VDD sg13_lv_pmos w=3u l=0.13u $ stop edge of CLKA and CLKX
-XN16 CLKA CLKXB VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ fall under 50 ps into 5 fF, still 41 ps into the 15 fF of two 4 um cascodes
-XP7 CLKA CLKXB VDD VDD sg13_lv_pmos w=5u l=0.13u $ rise under 50 ps into 5 fF, still 40 ps into 15 fF
-XN17 CLKX CLKXB VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ fall under 50 ps into 4 fF
-XP8 CLKX CLKXB VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ rise under 50 ps into 4 fF
+XN15 CLKXB START run_mid VSS sg13_lv_nmos w=3u l=0.13u $ CLKA rises two gates after START
+XN16 run_mid stop_b VSS VSS sg13_lv_nmos w=3u l=0.13u $ stack matched to the START device
+XP8 CLKXB START VDD VDD sg13_lv_pmos w=3u l=0.13u $ ends CLKA when START falls
+XP9 CLKXB stop_b VDD VDD sg13_lv_pmos w=3u l=0.13u $ stop edge of CLKA and CLKX
+XN17 CLKA CLKXB VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ fall under 50 ps into 5 fF, still 41 ps into the 15 fF of two 4 um cascodes
+XP10 CLKA CLKXB VDD VDD sg13_lv_pmos w=5u l=0.13u $ rise under 50 ps into 5 fF, still 40 ps into 15 fF
+XN18 CLKX CLKXB VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ fall under 50 ps into 4 fF
+XP11 CLKX CLKXB VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ rise under 50 ps into 4 fF
 
 * PRE_B must not fall before CLKA, or the amplifier input is precharged while it still integrates.
 * The small DLY inverter and the large PRE_B stack keep PRE_B 15 to 45 ps behind CLKA.
-XN18 dly stop_b VSS VSS sg13_lv_nmos w=0.35u l=0.13u $ kept slow so PRE_B trails CLKA
-XP9 dly stop_b VDD VDD sg13_lv_pmos w=0.8u l=0.13u $ kept slow so PRE_B trails CLKA
-XN19 PRE_B START pre_mid VSS sg13_lv_nmos w=5u l=0.13u $ fall under 50 ps into 20 fF
-XN20 pre_mid dly VSS VSS sg13_lv_nmos w=5u l=0.13u $ fall under 50 ps into 20 fF
-XP10 PRE_B START VDD VDD sg13_lv_pmos w=5u l=0.13u $ releases PRE_B within 50 ps of START falling
-XP11 PRE_B dly VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ only holds PRE_B, DLY falls after START
+XN19 dly stop_b VSS VSS sg13_lv_nmos w=0.35u l=0.13u $ kept slow so PRE_B trails CLKA
+XP12 dly stop_b VDD VDD sg13_lv_pmos w=0.68u l=0.13u $ kept slow so PRE_B trails CLKA, 15 ps at ff_hot and 44 ps at ss_cold
+XN20 PRE_B START pre_mid VSS sg13_lv_nmos w=5u l=0.13u $ fall under 50 ps into 20 fF
+XN21 pre_mid dly VSS VSS sg13_lv_nmos w=5u l=0.13u $ fall under 50 ps into 20 fF
+XP13 PRE_B START VDD VDD sg13_lv_pmos w=5u l=0.13u $ releases PRE_B within 50 ps of START falling
+XP14 PRE_B dly VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ only holds PRE_B, DLY falls after START
 .ends tamp
