@@ -199,7 +199,8 @@ def check(context, plan, workers=bench.WORKERS, name="check"):
 def refine(context, plan, checks, figures, times, earlier=None):
     """Codes corrected from the checked stages, each stage moved to the common mode that the corrected stage before
     it gives, with the probes' slopes against common mode. A gain is taken as proportional to the integration time
-    from its checked code or, given an earlier plan and its checks, on the line through both checked codes."""
+    from its checked code or, given an earlier plan and its checks, on the line through both checked codes, and so
+    is the output common mode."""
     steps = [item.step for item in checks]
     spans = [steps[0]] + steps[:-1]
     targets = [2 * steps[k] / spans[k] for k in range(STAGES)]
@@ -211,12 +212,18 @@ def refine(context, plan, checks, figures, times, earlier=None):
         gain_slope = (item.gain[1] - item.gain[0]) / (high - low) / times[TG_PROBE]
         shift = common - plan.commons[k]
         gain = found.gain + shift * gain_slope * times[old]
-        output = found.output_common + shift * (item.output_common[1] - item.output_common[0]) / (high - low)
+        common_slope = (item.output_common[1] - item.output_common[0]) / (high - low)
+        output = found.output_common + shift * common_slope
         predict = gain * times / times[old]
+        # Output common mode against the code, with the drop proportional to the integration time
+        outputs = context.vdd - (context.vdd - output) * times / times[old]
         if earlier is not None and earlier[0].trims.gain[k] != old:
             before, seen = earlier[0].trims.gain[k], earlier[1][k]
             at_before = seen.gain + (common - earlier[0].commons[k]) * gain_slope * times[before]
             predict = gain + (times - times[old]) * (gain - at_before) / (times[old] - times[before])
+            # The drop grows faster than the integration time at a fast corner, so it follows both checked codes
+            output_before = seen.output_common + (common - earlier[0].commons[k]) * common_slope
+            outputs = output + (times - times[old]) * (output - output_before) / (times[old] - times[before])
         code = int(np.argmin(np.abs(predict - target)))
         at_old = times[old] / times[TG_PROBE]
         per_code = item.offset_per_code * at_old
@@ -231,6 +238,6 @@ def refine(context, plan, checks, figures, times, earlier=None):
         gains.append(code)
         offsets.append(trim)
         predicted.append(float(predict[code]))
-        common = context.vdd - (context.vdd - output) * times[code] / times[old]
+        common = float(outputs[code])
     commons.append(common)
     return Plan(dataclasses.replace(plan.trims, gain=gains, offset=offsets), commons, predicted, targets, steps)
