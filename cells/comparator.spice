@@ -40,18 +40,18 @@ XQNNO DP DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XQPNO
 * leaves the island floating and the unit nearly off. FIXED carries the same 31 units with their switches
 * open, so TRIM and FIXED are equal at code 0 and TC5 only decides which integrating node gets which.
 * TC5 low puts TRIM on DIP, which raises the threshold.
-XMC0 U0 TRIM U0 VSS sg13_lv_nmos w=0.3u l=0.45u m=1 $ unit, 0.3 um wide because the drawn wiring on DIP, DIN, TRIM and FIXED halved the reach of 0.15 um units
-XMB0 U0 TC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=1 $ bit switch, 10 ps with its unit
-XMC1 U1 TRIM U1 VSS sg13_lv_nmos w=0.3u l=0.45u m=2 $ 2 units
-XMB1 U1 TC1 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=2 $ scaled with its units
-XMC2 U2 TRIM U2 VSS sg13_lv_nmos w=0.3u l=0.45u m=4 $ 4 units
-XMB2 U2 TC2 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=4 $ scaled with its units
-XMC3 U3 TRIM U3 VSS sg13_lv_nmos w=0.3u l=0.45u m=8 $ 8 units
-XMB3 U3 TC3 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=8 $ scaled with its units
-XMC4 U4 TRIM U4 VSS sg13_lv_nmos w=0.3u l=0.45u m=16 $ 16 units, reach above 30 mV at ss_cold
-XMB4 U4 TC4 VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=16 $ scaled with its units
-XMCF UF FIXED UF VSS sg13_lv_nmos w=0.3u l=0.45u m=31 $ replica of TRIM at code 0
-XMBF UF VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u m=31 $ replica of the open bit switches
+XMC0 U0 TRIM U0 VSS sg13_lv_nmos w=0.3u l=0.45u $ unit, 0.3 um wide because the drawn wiring on DIP, DIN, TRIM and FIXED halved the reach of 0.15 um units
+XMB0 U0 TC0 VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ bit switch, 10 ps with its unit
+XMC1 U1 TRIM U1 VSS sg13_lv_nmos w=0.6u l=0.45u $ 2 units as one finger
+XMB1 U1 TC1 VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ scaled with its units
+XMC2 U2 TRIM U2 VSS sg13_lv_nmos w=1.2u l=0.45u $ 4 units as one finger
+XMB2 U2 TC2 VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ scaled with its units
+XMC3 U3 TRIM U3 VSS sg13_lv_nmos w=2.4u l=0.45u $ 8 units as one finger
+XMB3 U3 TC3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ scaled with its units
+XMC4 U4 TRIM U4 VSS sg13_lv_nmos w=4.8u l=0.45u $ 16 units as one finger, reach above 30 mV at ss_cold
+XMB4 U4 TC4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ scaled with its units
+XMCF UF FIXED UF VSS sg13_lv_nmos w=9.3u l=0.45u $ replica of TRIM at code 0, drawn as two fingers
+XMBF UF VSS VSS VSS sg13_lv_nmos w=4.65u l=0.13u $ replica of the open bit switches
 XMI5N TC5B TC5 VSS VSS sg13_lv_nmos w=1u l=0.13u $ stiff against the switch gate kick
 XMI5P TC5B TC5 VDD VDD sg13_lv_pmos w=1u l=0.13u $ as XMI5N
 XMSYP TRIM TC5 DIP VDD sg13_lv_pmos w=3u l=0.13u $ low resistance while DIP falls to 0.5 V

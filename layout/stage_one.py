@@ -334,28 +334,29 @@ def comparator(layout):
     trim_p.symmetric([], [[["MSYP", 3, 0.13, 2, "DIP", "TC5", "TRIM"], ["MSFN", 3, 0.13, 2, "DIN", "TC5", "FIXED"]],
                           [["MSFP", 3, 0.13, 2, "DIP", "TC5B", "FIXED"], ["MSYN", 3, 0.13, 2, "DIN", "TC5B", "TRIM"]]])
 
-    def bank(name, w, l, ng, net, gate, cap=False):
-        """A trim unit group and its twin on the FIXED side."""
-        if cap:
-            return [[name, w, l, ng, f"U{net}", "TRIM", f"U{net}"], [f"{name}F", w, l, ng, "UF", "FIXED", "UF"]]
-        return [[name, w, l, ng, "VSS", gate, f"U{net}"], [f"{name}F", w, l, ng, "VSS", "VSS", "UF"]]
-
-    switch_a = Row("n", rail="VSS", flip=True)
-    switch_a.symmetric([], [bank("MB4", 2.4, 0.13, 16, 4, "TC4")])
-    switch_b = Row("n", rail="VSS")
-    switch_b.symmetric([], [bank("MB3", 1.2, 0.13, 8, 3, "TC3"), bank("MB0", 0.15, 0.13, 1, 0, "TC0")])
-    switch_c = Row("n", rail="VSS", flip=True)
-    switch_c.symmetric([["MI5N", 1, 0.13, 1, "VSS", "TC5", "TC5B"]],
-                       [bank("MB2", 0.6, 0.13, 4, 2, "TC2"), bank("MB1", 0.3, 0.13, 2, 1, "TC1")])
-    caps = [Row("n") for _ in range(4)]
-    caps[0].symmetric([], [bank("MC4A", 2.4, 0.45, 8, 4, None, True)])
-    caps[1].symmetric([], [bank("MC4B", 2.4, 0.45, 8, 4, None, True)])
-    caps[2].symmetric([], [bank("MC3", 2.4, 0.45, 8, 3, None, True)])
-    caps[3].symmetric([], [bank("MC2", 1.2, 0.45, 4, 2, None, True), bank("MC1", 0.6, 0.45, 2, 1, None, True),
-                           bank("MC0", 0.3, 0.45, 1, 0, None, True)])
-    rows = [latch_n, pair, cross_n, cross_p, latch_p, trim_p, switch_a, switch_b, switch_c] + caps
-    stack(drawing, rows, span)
+    rows = [latch_n, pair, cross_n, cross_p, latch_p, trim_p]
+    top = stack(drawing, rows, span)
     drawing.box("NWell", span[0] - 0.3, latch_p.high - 0.5, span[1] + 0.3, trim_p.low + 0.5)
+
+    # Every bit of the trim bank is one single-finger capacitor over its one bit switch, so that each extracts to
+    # two devices. Each capacitor is centred on its switch, and the columns grow outward from the axis.
+    bits = [(bit, 0.3 * 2 ** bit, 0.15 * 2 ** bit) for bit in range(4, -1, -1)]
+    switches = Row("n", rail="VSS", flip=True)
+    switches.symmetric([["MI5N", 1, 0.13, 1, "VSS", "TC5", "TC5B"]], [])
+    capacitors = Row("n")
+    x = -1.6
+    for bit, cap_width, switch_width in bits:
+        column = max(capacitors.width(cap_width, 0.45, 1), switches.width(switch_width, 0.13, 1))
+        center = x - column / 2
+        capacitors.add(f"MC{bit}", center - capacitors.width(cap_width, 0.45, 1) / 2, cap_width, 0.45, 1,
+                       f"U{bit}", "TRIM", f"U{bit}")
+        switches.add(f"MB{bit}", center - switches.width(switch_width, 0.13, 1) / 2, switch_width, 0.13, 1,
+                     "VSS", f"TC{bit}", f"U{bit}", mirror=True)
+        x -= column + 0.5
+    fixed_width = 0.3 * 31  # replica of the whole bank at code 0
+    capacitors.add("MCF", 1.6, fixed_width, 0.45, 2, "UF", "FIXED", "UF")
+    capacitors.add("MBF", None, 0.15 * 31, 0.13, 1, "UF", "VSS", "VSS", gap=0.6)
+    stack(drawing, [switches, capacitors], span, y=top)
     link, strap, via = drawing.link, drawing.strap, drawing.via
 
     # input pair and tail
@@ -421,53 +422,32 @@ def comparator(layout):
     link("TC5", 2, [("MI5P.g", -0.25), ("MI5N.g", -0.25)])
     via(-0.25, 17.205, 1, 2, "TC5")
     drawing.lane("TC5B", 17.7, [("MSYN.g",), ("MSFP.g",)])
-    link("TC5B", 2, [("MI5P.d", 13.185), ("MI5N.d", 22.885)])
+    link("TC5B", 2, [("MI5P.d", 13.185), ("MI5N.d",)])
     via(0.255, 17.7, 2, 3, "TC5B")
 
-    # trim bank, FIXED half mirrored
-    def landing(tag):
-        """Height for a via at the end of a short drain strip away from its gate, with Metal1 out to it."""
-        net, strip, kind = drawing.tags[tag]
-        gate = drawing.at(tag.replace(".d", ".g"))[1]
-        y = strip.top if gate < strip.center().y else strip.bottom
-        drawing.box("Metal1", strip.center().x - 0.145, min(y, strip.bottom), strip.center().x + 0.145,
-                    max(y, strip.top), net)
-        return y
-
-    top_gate = drawing.at("MC2.g")[1]
-    for sign, suffix, half, gate_net in ((-1, "", "TRIM", None), (1, "F", "FIXED", "VSS")):
-        link(half, 4, [(1.0 * sign, 16.55 if half == "TRIM" else 16.05), (1.0 * sign, top_gate)], start=3)
-        for row in ("MC4A", "MC4B", "MC3"):
-            via(1.0 * sign, drawing.at(f"{row}{suffix}.g")[1], 1, 4, half)
-        strap(half, [f"MC2{suffix}.g", f"MC1{suffix}.g", f"MC0{suffix}.g"])
-        for bit, x, groups in ((4, 6.9, ("MB4", "MC4A", "MC4B")), (3, 4.0, ("MB3", "MC3")), (2, 2.4, ("MB2", "MC2")),
-                               (1, 4.705, ("MB1", "MC1"))):
-            tags = [f"{groups[0]}{suffix}.d"] + [f"{group}{suffix}.s" for group in groups[1:]]
-            net = drawing.tags[tags[0]][0]
-            heights = [drawing.at(tag)[1] if drawing.tags[tag][2] == "h" else landing(tag) for tag in tags]
-            link(net, 2, [(x * sign, min(heights)), (x * sign, max(heights))])
-            for y in heights[1:-1]:
-                via(x * sign, y, 1, 2, net)
-        net = drawing.tags[f"MB0{suffix}.d"][0]
-        cap_x, cap_y = drawing.at(f"MC0{suffix}.s")
-        link(net, 2, [(6.33 * sign, landing(f"MB0{suffix}.d")), (6.33 * sign, cap_y - 0.6), (cap_x, cap_y - 0.6),
-                      (cap_x, cap_y)])
-    strap("UF", ["MC2F.s", "MC1F.s", "MC0F.s"])
-    link("UF", 3, [(2.4, 24.4), (6.9, 24.4)], start=2, end=2)
-    via(4.0, 24.4, 2, 3, "UF")
+    # trim bank
+    lane_y = max(drawing.at(f"{name}.g")[1] for name in ("MC4", "MCF")) + 0.6
+    for half, x, y, gates in (("TRIM", -1.0, 16.55, [f"MC{bit}.g" for bit in range(5)]), ("FIXED", 1.0, 16.05, ["MCF.g"])):
+        link(half, 4, [(x, y), (x, lane_y)], start=3, end=3)
+        drawing.lane(half, lane_y, [(gate,) for gate in gates], reach=[x])
+    for bit in range(5):
+        strip = drawing.tags[f"MB{bit}.d"][1]
+        x, top = strip.center().x, max(strip.top, strip.bottom + 0.32)  # Metal1 area on a short strip
+        drawing.box("Metal1", x - 0.145, strip.bottom, x + 0.145, top, f"U{bit}")
+        link(f"U{bit}", 2, [(x, top - 0.145), (x, drawing.at(f"MC{bit}.s")[1])])
+    bar, strip = drawing.tags["MCF.s"][1], drawing.tags["MBF.s"][1]
+    drawing.box("Metal1", bar.left, bar.bottom, strip.right, bar.top, "UF")
+    drawing.box("Metal1", strip.left, bar.bottom, strip.right, strip.top, "UF")
 
     # supplies
-    rail = {row: row.rail_box.center().y for row in (latch_n, switch_a, switch_b, switch_c)}
-    link("VSS", 2, [("MB4F.g", -4.06), (0.9, rail[switch_a])])
-    link("VSS", 2, [("MB3F.g", 1.92), (4.6, rail[switch_b])])
-    link("VSS", 2, [("MB0F.g", -0.195), (5.85, rail[switch_b])])
-    link("VSS", 2, [("MB2F.g", -0.795), (1.4, rail[switch_c])])
-    bar = drawing.tags["MB1F.g"][1]
-    drawing.box("Metal1", bar.right, bar.bottom, 5.75, bar.top, "VSS")
-    link("VSS", 2, [(5.6, bar.center().y), (5.6, rail[switch_c])])
+    rail = {row: row.rail_box.center().y for row in (latch_n, switches)}
+    strip, pad = drawing.tags["MBF.d"][1], drawing.tags["MBF.g"][1]
+    x = strip.center().x
+    drawing.box("Metal1", min(pad.left, x - 0.145), pad.bottom, max(pad.right, x + 0.145), pad.top, "VSS")
+    link("VSS", 2, [(x, pad.center().y), (x, rail[switches])])
+    via(x, strip.center().y, 1, 2, "VSS")
     for x in (span[0] + 0.2, span[1] - 0.2):
-        link("VSS", 2, [(x, rail[latch_n]), (x, rail[switch_c])])
-        via(x, rail[switch_b], 1, 2, "VSS")
+        link("VSS", 2, [(x, rail[latch_n]), (x, rail[switches])])
 
     # ports
     port = drawing.port
