@@ -37,7 +37,7 @@ XQNNO DP DN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XQPNO
 
 * OFFSET TRIM
 * Each unit is a MOS capacitor on TRIM whose channel island is grounded by its bit switch. An open switch
-* leaves the island floating and the unit nearly off. FIXED carries the same 31 units with their switches
+* leaves the island floating and the unit nearly off. FIXED carries a copy of every bit with its switch
 * open, so TRIM and FIXED are equal at code 0 and TC5 only decides which integrating node gets which.
 * TC5 low puts TRIM on DIP, which raises the threshold.
 XMC0 U0 TRIM U0 VSS sg13_lv_nmos w=0.3u l=0.45u $ unit, 0.3 um wide because the drawn wiring on DIP, DIN, TRIM and FIXED halved the reach of 0.15 um units
@@ -50,8 +50,16 @@ XMC3 U3 TRIM U3 VSS sg13_lv_nmos w=2.4u l=0.45u $ 8 units as one finger
 XMB3 U3 TC3 VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ scaled with its units
 XMC4 U4 TRIM U4 VSS sg13_lv_nmos w=4.8u l=0.45u $ 16 units as one finger, reach above 30 mV at ss_cold
 XMB4 U4 TC4 VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ scaled with its units
-XMCF UF FIXED UF VSS sg13_lv_nmos w=9.3u l=0.45u $ replica of TRIM at code 0, drawn as two fingers
-XMBF UF VSS VSS VSS sg13_lv_nmos w=4.65u l=0.13u $ replica of the open bit switches
+XMC0F U0F FIXED U0F VSS sg13_lv_nmos w=0.3u l=0.45u $ replica of bit 0 with its switch open
+XMB0F U0F VSS VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ open switch of the replica
+XMC1F U1F FIXED U1F VSS sg13_lv_nmos w=0.6u l=0.45u $ as XMC0F
+XMB1F U1F VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMB0F
+XMC2F U2F FIXED U2F VSS sg13_lv_nmos w=1.2u l=0.45u $ as XMC0F
+XMB2F U2F VSS VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMB0F
+XMC3F U3F FIXED U3F VSS sg13_lv_nmos w=2.4u l=0.45u $ as XMC0F
+XMB3F U3F VSS VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as XMB0F
+XMC4F U4F FIXED U4F VSS sg13_lv_nmos w=4.8u l=0.45u $ as XMC0F
+XMB4F U4F VSS VSS VSS sg13_lv_nmos w=2.4u l=0.13u $ as XMB0F
 XMI5N TC5B TC5 VSS VSS sg13_lv_nmos w=1u l=0.13u $ stiff against the switch gate kick
 XMI5P TC5B TC5 VDD VDD sg13_lv_pmos w=1u l=0.13u $ as XMI5N
 XMSYP TRIM TC5 DIP VDD sg13_lv_pmos w=3u l=0.13u $ low resistance while DIP falls to 0.5 V

@@ -339,23 +339,22 @@ def comparator(layout):
     drawing.box("NWell", span[0] - 0.3, latch_p.high - 0.5, span[1] + 0.3, trim_p.low + 0.5)
 
     # Every bit of the trim bank is one single-finger capacitor over its one bit switch, so that each extracts to
-    # two devices. Each capacitor is centred on its switch, and the columns grow outward from the axis.
+    # two devices. The FIXED half repeats the TRIM half in mirror image, bit by bit, with its switches held open.
     bits = [(bit, 0.3 * 2 ** bit, 0.15 * 2 ** bit) for bit in range(4, -1, -1)]
     switches = Row("n", rail="VSS", flip=True)
     switches.symmetric([["MI5N", 1, 0.13, 1, "VSS", "TC5", "TC5B"]], [])
     capacitors = Row("n")
-    x = -1.6
-    for bit, cap_width, switch_width in bits:
-        column = max(capacitors.width(cap_width, 0.45, 1), switches.width(switch_width, 0.13, 1))
-        center = x - column / 2
-        capacitors.add(f"MC{bit}", center - capacitors.width(cap_width, 0.45, 1) / 2, cap_width, 0.45, 1,
-                       f"U{bit}", "TRIM", f"U{bit}")
-        switches.add(f"MB{bit}", center - switches.width(switch_width, 0.13, 1) / 2, switch_width, 0.13, 1,
-                     "VSS", f"TC{bit}", f"U{bit}", mirror=True)
-        x -= column + 0.5
-    fixed_width = 0.3 * 31  # replica of the whole bank at code 0
-    capacitors.add("MCF", 1.6, fixed_width, 0.45, 2, "UF", "FIXED", "UF")
-    capacitors.add("MBF", None, 0.15 * 31, 0.13, 1, "UF", "VSS", "VSS", gap=0.6)
+    for sign, suffix, gate in ((-1, "", "TRIM"), (1, "F", "FIXED")):
+        x = 1.6
+        for bit, cap_width, switch_width in bits:
+            column = max(capacitors.width(cap_width, 0.45, 1), switches.width(switch_width, 0.13, 1))
+            center = sign * (x + column / 2)
+            island = f"U{bit}{suffix}"
+            capacitors.add(f"MC{bit}{suffix}", center - capacitors.width(cap_width, 0.45, 1) / 2, cap_width, 0.45, 1,
+                           island, gate, island)
+            switches.add(f"MB{bit}{suffix}", center - switches.width(switch_width, 0.13, 1) / 2, switch_width, 0.13,
+                         1, "VSS", "VSS" if suffix else f"TC{bit}", island, mirror=sign < 0)
+            x += column + 0.5
     stack(drawing, [switches, capacitors], span, y=top)
     link, strap, via = drawing.link, drawing.strap, drawing.via
 
@@ -426,26 +425,23 @@ def comparator(layout):
     via(0.255, 17.7, 2, 3, "TC5B")
 
     # trim bank
-    lane_y = max(drawing.at(f"{name}.g")[1] for name in ("MC4", "MCF")) + 0.6
-    for half, x, y, gates in (("TRIM", -1.0, 16.55, [f"MC{bit}.g" for bit in range(5)]), ("FIXED", 1.0, 16.05, ["MCF.g"])):
+    lane_y = max(drawing.at(f"{name}.g")[1] for name in ("MC4", "MC4F")) + 0.6
+    for half, x, y, suffix in (("TRIM", -1.0, 16.55, ""), ("FIXED", 1.0, 16.05, "F")):
         link(half, 4, [(x, y), (x, lane_y)], start=3, end=3)
-        drawing.lane(half, lane_y, [(gate,) for gate in gates], reach=[x])
-    for bit in range(5):
-        strip = drawing.tags[f"MB{bit}.d"][1]
-        x, top = strip.center().x, max(strip.top, strip.bottom + 0.32)  # Metal1 area on a short strip
-        drawing.box("Metal1", x - 0.145, strip.bottom, x + 0.145, top, f"U{bit}")
-        link(f"U{bit}", 2, [(x, top - 0.145), (x, drawing.at(f"MC{bit}.s")[1])])
-    bar, strip = drawing.tags["MCF.s"][1], drawing.tags["MBF.s"][1]
-    drawing.box("Metal1", bar.left, bar.bottom, strip.right, bar.top, "UF")
-    drawing.box("Metal1", strip.left, bar.bottom, strip.right, strip.top, "UF")
+        drawing.lane(half, lane_y, [(f"MC{bit}{suffix}.g",) for bit in range(5)], reach=[x])
+        for bit in range(5):
+            strip = drawing.tags[f"MB{bit}{suffix}.d"][1]
+            x, top = strip.center().x, max(strip.top, strip.bottom + 0.32)  # Metal1 area on a short strip
+            drawing.box("Metal1", x - 0.145, strip.bottom, x + 0.145, top, f"U{bit}{suffix}")
+            link(f"U{bit}{suffix}", 2, [(x, top - 0.145), (x, drawing.at(f"MC{bit}{suffix}.s")[1])])
 
     # supplies
     rail = {row: row.rail_box.center().y for row in (latch_n, switches)}
-    strip, pad = drawing.tags["MBF.d"][1], drawing.tags["MBF.g"][1]
-    x = strip.center().x
-    drawing.box("Metal1", min(pad.left, x - 0.145), pad.bottom, max(pad.right, x + 0.145), pad.top, "VSS")
-    link("VSS", 2, [(x, pad.center().y), (x, rail[switches])])
-    via(x, strip.center().y, 1, 2, "VSS")
+    for bit in range(5):
+        pad, drain = drawing.tags[f"MB{bit}F.g"][1], drawing.tags[f"MB{bit}F.d"][1]
+        x = 2 * pad.center().x - drain.center().x  # over the source strip, clear of the island riser
+        drawing.box("Metal1", min(pad.left, x - 0.145), pad.bottom, max(pad.right, x + 0.145), pad.top, "VSS")
+        link("VSS", 2, [(x, pad.center().y), (x, rail[switches])])
     for x in (span[0] + 0.2, span[1] - 0.2):
         link("VSS", 2, [(x, rail[latch_n]), (x, rail[switches])])
 
