@@ -23,10 +23,10 @@ XMA2 X G2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ matched to XMA1
 * LEVEL SHIFT
 * The gates follow the inputs through the switches while the amplifier waits, and drop by about 0.4 V when the plate
 * steps from VREFP to VREFN at the start of the integration.
-XTN1 INP CLKXB G1 VSS sg13_lv_nmos w=0.5u l=0.13u $ passes the low half of the input range
-XTP1 INP CLKX G1 VDD sg13_lv_pmos w=0.5u l=0.13u $ passes the precharge level
-XTN2 INN CLKXB G2 VSS sg13_lv_nmos w=0.5u l=0.13u $ matched to XTN1
-XTP2 INN CLKX G2 VDD sg13_lv_pmos w=0.5u l=0.13u $ matched to XTP1
+XTN1 INP CLKXB G1 VSS sg13_lv_nmos w=2u l=0.13u $ low half of the input range; 0.5 um left the load on CS(2) moving with its voltage at ss_cold
+XTP1 INP CLKX G1 VDD sg13_lv_pmos w=2u l=0.13u $ passes the precharge level
+XTN2 INN CLKXB G2 VSS sg13_lv_nmos w=2u l=0.13u $ matched to XTN1
+XTP2 INN CLKX G2 VDD sg13_lv_pmos w=2u l=0.13u $ matched to XTP1
 XCS1 G1 PLATE cap_cmim w=2.3u l=2.3u $ 8.3 fF against about 6 fF of gate, 0.46 V of shift
 XCS2 G2 PLATE cap_cmim w=2.3u l=2.3u $ matched to XCS1
 XPP1 PLATE VSS cparasitic c=0.6f $ plate and wiring to substrate

@@ -140,15 +140,15 @@ XEQ TOPP PRL TOPN VDD sg13_lv_pmos w=8u l=0.13u $ works near VDD only, 8 um leav
 
 * REPLICA OF THE LEVEL SHIFT
 * A copy of amp_lin's level shift as it stands while amplifier two waits: switches closed, plate on VREFP. That load
-* hangs on CS(2) behind 0.5 um switches whose resistance follows the corner and the plate voltage, so CS(3) to CS(6)
+* hangs on CS(2) behind 2 um switches whose resistance follows the corner and the plate voltage, so CS(3) to CS(6)
 * carry the same, and a change to amp_lin's level shift must be copied here. With the copy one size behind amp_lin
 * (2.1 um capacitors, 2 um auxiliary gates), D1 against D2 moved from +0.4 % at tt to +0.8 % at ss_cold.
-XLSP1 TOPP VSS GLP VDD sg13_lv_pmos w=0.5u l=0.13u $ as XTP1 of amp_lin
-XLSP2 TOPP VDD GLP VSS sg13_lv_nmos w=0.5u l=0.13u $ as XTN1
+XLSP1 TOPP VSS GLP VDD sg13_lv_pmos w=2u l=0.13u $ as XTP1 of amp_lin
+XLSP2 TOPP VDD GLP VSS sg13_lv_nmos w=2u l=0.13u $ as XTN1
 XLSP3 GLP PLR cap_cmim w=2.3u l=2.3u $ as XCS1
 XLSP4 VSS GLP VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ as the auxiliary gate XMA1
-XLSN1 TOPN VSS GLN VDD sg13_lv_pmos w=0.5u l=0.13u $ as XLSP1
-XLSN2 TOPN VDD GLN VSS sg13_lv_nmos w=0.5u l=0.13u $ as XLSP2
+XLSN1 TOPN VSS GLN VDD sg13_lv_pmos w=2u l=0.13u $ as XLSP1
+XLSN2 TOPN VDD GLN VSS sg13_lv_nmos w=2u l=0.13u $ as XLSP2
 XLSN3 GLN PLR cap_cmim w=2.3u l=2.3u $ as XLSP3
 XLSN4 VSS GLN VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ as XLSP4
 XLSD1 PLR VSS VREFP VDD sg13_lv_pmos w=0.5u l=0.13u $ as the plate driver XPD, on while the amplifier waits
@@ -160,18 +160,18 @@ XLSW PLR VSS cparasitic c=0.6f $ as XPP1
 * half the DAC step by construction. The gate, junction and wiring loads make up the rest of about 175 fF a side,
 * with no fixed capacitor. The unit sets the step near 314 mV at tt, where twice the sampler's test level stays
 * within 1.1 % of D1 at every corner.
-XCAP1 TOPP BAP cap_cmim w=3.31u l=3.31u $ unit, 17 fF, 16 fF gave a 306 mV step
-XCAP2 TOPP BAP cap_cmim w=3.31u l=3.31u $ unit
-XCBP1 TOPP BBP cap_cmim w=3.31u l=3.31u $ unit
-XCBP2 TOPP BBP cap_cmim w=3.31u l=3.31u $ unit
-XCCAP TOPP BCA cap_cmim w=3.31u l=3.31u $ unit
-XCCBP TOPP BCB cap_cmim w=3.31u l=3.31u $ unit
-XCAN1 TOPN BAN cap_cmim w=3.31u l=3.31u $ unit
-XCAN2 TOPN BAN cap_cmim w=3.31u l=3.31u $ unit
-XCBN1 TOPN BBN cap_cmim w=3.31u l=3.31u $ unit
-XCBN2 TOPN BBN cap_cmim w=3.31u l=3.31u $ unit
-XCCAN TOPN BCA cap_cmim w=3.31u l=3.31u $ unit
-XCCBN TOPN BCB cap_cmim w=3.31u l=3.31u $ unit
+XCAP1 TOPP BAP cap_cmim w=3.45u l=3.45u $ unit, 18 fF for the 314 mV step with the 2 um level-shift switches
+XCAP2 TOPP BAP cap_cmim w=3.45u l=3.45u $ unit
+XCBP1 TOPP BBP cap_cmim w=3.45u l=3.45u $ unit
+XCBP2 TOPP BBP cap_cmim w=3.45u l=3.45u $ unit
+XCCAP TOPP BCA cap_cmim w=3.45u l=3.45u $ unit
+XCCBP TOPP BCB cap_cmim w=3.45u l=3.45u $ unit
+XCAN1 TOPN BAN cap_cmim w=3.45u l=3.45u $ unit
+XCAN2 TOPN BAN cap_cmim w=3.45u l=3.45u $ unit
+XCBN1 TOPN BBN cap_cmim w=3.45u l=3.45u $ unit
+XCBN2 TOPN BBN cap_cmim w=3.45u l=3.45u $ unit
+XCCAN TOPN BCA cap_cmim w=3.45u l=3.45u $ unit
+XCCBN TOPN BCB cap_cmim w=3.45u l=3.45u $ unit
 XPBAP BAP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBBP BBP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBAN BAN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
