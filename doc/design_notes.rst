@@ -179,8 +179,56 @@ Gain spread over the corners beyond the gain trim
 - **Cause:** tamp keeps Tamp nearly flat over the corners (1.10, 1.13 and 1.15 ns at code 128), because its trip
   near VDD - |Vtp| cancels the slower logic and with it any tracking of rppd and cap_cmim, while the amplifier's
   transconductance follows the MOS and rppd corners.
-- **Still open:** either Tamp tracks the amplifier (a trip at a fixed fraction of VDD, with more degeneration so
-  that gm follows rppd), or the amplifier is made flat over the corners.
+- **Fix:** the ramp is charged by an eightfold PMOS mirror of a 0.15/1.5 um NMOS whose gate sits on VREFP, as the
+  amplifiers' tails do, and whose current follows amp_lin's tail within 1 % at ss_cold and ff_hot. The ratioed trip
+  detector stays, because its trip near VDD - |Vtp| and the delay of its weak pull-down add the rest of the
+  tracking. Tamp at code 128 is now 1.00, 1.24 and 0.95 ns at tt, ss_cold and ff_hot, and every gain code of the
+  search lies between 52 and 171 (``signoff sim signoff/decisionpipe.toml residue --corner C`` on the tamp rework).
+- **Still open:** the detector's delay does not scale with the trim load, so Tamp at code 255 against code 0 fell
+  from 2.0 to 1.78, 1.63 and 1.90 at tt, ss_cold and ff_hot (reach -22.7 % and +26.1 % at ss_cold). A trip at a
+  fixed fraction of VDD with a fast edge would give it back. Five tamps draw 0.37 mW at tt against 0.35 mW in the
+  budget, because the ramp charge now comes from VDD.
+
+Plain copy of the tail current in tamp
+--------------------------------------
+
+- **Failed:** a ramp charged by a plain copy of the tail current stretched Tamp at code 128 to 1.31 to 1.8 times its
+  tt value at ss_cold and shrank it to 0.66 to 0.86 at ff_hot, against 1.2 to 1.3 and 0.93 to 0.98 that the
+  amplifiers need (scratch tamp bench at three corners).
+- **Cause:** with rppd degeneration the amplifiers' Gm/C moves much less than their tail current, so a trip at a
+  fixed voltage overdoes the tracking. An inverter detector made it worse: its trip stays near 0.75 V at ss_cold
+  and its slow edge adds 0.4 ns there.
+- **Fix:** the copy is a long 0.15/1.5 um device, the detector keeps its ratioed stage, and Tamp is set by the
+  length of the detector's pull-down rather than by a weaker mirror, which lost the tracking.
+
+False backward step in the Tamp sweep
+-------------------------------------
+
+- **Failed:** the first sweep of the new cell stepped back by 0.024 % from code 127 to 128 at tt.
+- **Cause:** the four copies of the sweep deck shared one START resistor, so one copy's edges kicked the others,
+  and with a 50 ps time step the interpolated CLKA edges of two copies disagreed by about one code step.
+- **Fix:** every copy has its own START driver and the sweep runs with a 10 ps time step. No backward step at any
+  corner, largest step 0.31 %.
+
+PRE_B ahead of its window at ff_hot
+-----------------------------------
+
+- **Failed:** PRE_B fell only 8 ps after CLKA at ff_hot, against 15 to 45 ps, in the old cell and the new one.
+- **Cause:** the delay is the difference of two paths from STOP_B and shrinks at the fast corner.
+- **Fix:** DLY's pull-up is 0.68 um, giving 25, 44 and 15 ps at tt, ss_cold and ff_hot, with no margin at either
+  end.
+
+Trim search led astray by the common-mode drop
+----------------------------------------------
+
+- **Failed:** with the tracking tamp, residue_gain read 5.00 % at ff_hot (stage five at 1.900) and 1.008 % at
+  ss_cold (stage three at 2.020), against 0.66 % at tt.
+- **Cause:** the search took each stage's common-mode drop as proportional to Tamp. At ff_hot the drop grows faster
+  (stage two's output common mode fell from 0.906 to 0.785 V for Tamp from 767 to 862 ps), each stage's output
+  common mode moves up to 2.3 times its input's, and the gains move 5 to 7.5 % per 0.1 V of input common mode, so
+  the predicted common modes alternated from stage to stage and the checks landed off target.
+- **Fix:** in the second correction the output common mode, like the gain, follows the line through both checked
+  codes.
 
 Offset beyond the offset trim
 -----------------------------
