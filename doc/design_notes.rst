@@ -129,15 +129,36 @@ Output latch deadband at ss_cold
   ``--schematic`` for the schematic figure. The near-threshold bench (``make decision``, schematic comparator)
   copied the previous decision in all 16 cases within 30 uV, and its DAC and align's flip-flop agreed in every
   case.
-- **Cause:** the DAC edge closes the output latch 0.5 ns after the comparator fires. On the extracted comparator
-  at ss_cold a 20 mV input resolves the StrongARM 0.36 ns after its clock, and the front gates and the latch need
-  more than the 0.15 ns left. The drawn wiring and the widened trim units load the integrating and output
-  nodes. Inputs of 1 and 5 mV after a -50 mV decision even resolved the wrong way, so the StrongARM also keeps
-  some memory of the last decision at ss_cold (scratch transients of the deadband deck at 1, 5, 20 and 50 mV).
+- **Cause:** the DAC edge closes the output latch 0.5 ns after the comparator fires. On the extracted comparator at
+  ss_cold the StrongARM outputs part by 0.54 V 0.34 ns after the clock for 20 mV, 0.64 ns for 1 mV and 0.80 ns for
+  0.2 mV, and the latch needs 0.17 ns more. Once the integrating nodes reach ground both outputs stall near 0.5 V,
+  where the cross-coupled NMOS and PMOS both sit at threshold, because Vtn + |Vtp| is close to 1.08 V at ss and
+  -20 C. The regeneration time constant there is about 100 ps and follows the load on OUTP and OUTN: removing
+  their 6 fF of drawn wiring took the 0.2 mV time from 0.77 to 0.62 ns, while eleven sizing changes of the pairs,
+  the tail and the front gates moved it by 0.05 ns at most, and a longer cross-coupled NMOS made it worse (scratch
+  transients of the schematic with the drawn wiring added). The wrong-way decisions at 1 and 5 mV lay inside the
+  +6.1 mV systematic threshold of the extracted cell; against the true threshold there is no memory.
 - **Still open:** the figure is printed once a corner by the deadband bench (row comp_deadband, reported) for
   the calibration engine and the model, which must not vote inside it. Near the threshold a late decision gives
-  an overrange residue and a code one step off, so the comparator must get faster at ss_cold or the DAC edge
-  later there. Listed in signoff/pending as comparator_deadband.
+  an overrange residue and a code one step off. Next steps: front gates beside the cross-coupled pair, so that the
+  OUT wires are short, a latch that keeps some overdrive at 1.08 V, or a DAC edge that comes later at a slow
+  corner. Listed in signoff/pending as comparator_deadband.
+
+Comparator trim bank extracted finger by finger
+-----------------------------------------------
+
+- **Failed:** the extracted comparator had 174 transistors against 43 in the schematic, 124 of them in the trim
+  bank, because Magic extracts every finger as a device. Six comparators were about half of the whole converter's
+  transistors, and a 40 ns scratch segment of the whole converter took 180 CPU s with them against 107 s with the
+  schematic comparator.
+- **Fix:** every trim bit is one single-finger MOS capacitor of the summed width (0.3 to 4.8 um) over one
+  single-finger switch, and the FIXED half repeats it bit by bit as its mirror image. 70 transistors are
+  extracted, the area is 574 um2, and signoff/comparator.toml ends SIGNOFF PASS (worst trimmed offset 1.43 mV, least
+  reach 39.1 mV at ss_cold, 8 seeds at three corners).
+- **Failed on the way:** a FIXED half merged into one 9.3 um capacitor and one switch (63 transistors) no longer
+  matched TRIM at code 0, so the sign bit alone moved the threshold, the signed code stopped being monotonic through
+  zero and the bisection ended at code 0: 14 of 24 samples kept more than 3 mV, up to 9.98 mV
+  (``signoff run signoff/comparator.toml``).
 
 Plain amplifier below its degeneration rule
 -------------------------------------------
