@@ -325,11 +325,18 @@ DAC steps after the amplifier rework
   17 fF units as res_dac (3.31 um, for a 314 mV step at tt) and a 1.75 um NMOS gate on each top plate for amp's
   larger pair. The steps are now 0.08, 0.12 and 0.09 % apart (same command at commit edbde44), and the bench
   prints dac_memory_k_mv, at most 0.31 mV.
-- **Still open:** in conversion the plain amplifiers drop about 80 mV more than amp_lin at gain 2, and at ss_cold
-  a step moves 1.8 % for 0.1 V of plate common mode, most of it through amp_lin's level-shift switches, which are
-  nearly off there. At the conversion common modes the steps are 0.42, 0.85 and 0.28 % apart (scratch cycle of
-  the steps deck with the plain amplifiers at their gain-2 drop). Wider level-shift switches in amp_lin and its
-  replica halve that slope.
+- **Failed next:** in conversion the plain amplifiers drop about 80 mV more than amp_lin at gain 2, and at ss_cold
+  a step moved 1.8 % for 0.1 V of plate common mode, most of it through amp_lin's 0.5 um level-shift switches,
+  which are nearly off there, so the plate saw more or less of the 12 fF behind them. At the conversion common
+  modes the steps were 0.42, 0.85 and 0.28 % apart at tt, ss_cold and ff_hot (scratch first cycle of the steps
+  deck with the plain amplifiers integrating 0.95 ns).
+- **Fix:** the level-shift switches are 2 um, in amp_lin and in res_dac's replica, and the units 3.45 um (18 fF)
+  to keep the step near 314 mV. At the conversion common modes the steps are now 0.13, 0.29 and 0.08 % apart
+  (same scratch deck), and the steps bench gives 0.07, 0.09 and 0.24 % (``signoff sim
+  signoff/decisionpipe.toml steps --corner C`` at commit dd152ab). Stage one's deviation at tt fell from 3.01 to
+  0.86 mV, while the auxiliary pair's smallest margin went from -27 to -142 mV at tt (``signoff sim
+  signoff/decisionpipe.toml linearity --corner tt`` on the level-shift change alone). The sampler's test level now
+  gives 0.973 of D1 at tt and must be retuned for the calibration engine.
 
 Single-sided test level and slow input short
 --------------------------------------------
