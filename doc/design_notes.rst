@@ -113,6 +113,18 @@ align under d_cosim
 - **Fix:** the lists are written most significant bit first and the model has ``delay=1p``. The align bench holds
   the kit flip-flops and the logic to the same codes at every corner.
 
+Whole converter without an operating point at reltol 1e-4
+----------------------------------------------------------
+
+- **Failed:** ``make tolerance`` at ss_cold (``signoff sim benches/extra.toml tolerance --corner ss_cold``) stopped
+  in its tight run: at reltol 1e-4 the whole converter found no operating point ("Transient op failed, timestep
+  too small" after gmin and source stepping), while the same segment at reltol 1e-3 ran. Two scratch variants, with
+  rshunt=1e12 and with 50 gmin and source steps, failed the same way.
+- **Cause:** not found. The converter holds latches (output latches of the comparators, enable latches of the
+  DACs) whose undriven states give the tighter Newton iteration no unique solution.
+- **Still open:** the comparison of codes at reltol 1e-3 and 1e-4 (V8) has not been made at any corner. A start
+  from the looser operating point, or supplies ramped from zero, would let the tight run begin.
+
 Comparator figures lost to a later run
 --------------------------------------
 
