@@ -79,11 +79,13 @@ and 1e-4.
 
 | Bench | What it simulates | Figures |
 |---|---|---|
-| sine | whole converter with align on kit flip-flops, 128 coherent samples near fs/2 in four segments side by side | sndr_db, sfdr_db, power_mw |
-| ramp | whole converter with align as logic under d_cosim, 256 samples from -0.33 to +0.33 V in eight segments | missing_codes, backward_steps |
+| sine | whole converter with align on kit flip-flops, 128 coherent samples near fs/2 in two 64-sample segments side by side | sndr_db, sfdr_db, power_mw |
+| ramp | whole converter with align as logic under d_cosim, 256 samples from -0.33 to +0.33 V in four segments | missing_codes, backward_steps |
 | linearity | stage one in its fixture, 33 levels over +-0.32 V, with and without the auxiliary pair, and stage three | deviation_mv, deviation_noaux_mv, deviation_stage3_mv, aux_margin_mv |
 | residue | every stage in its fixture at the codes of the trim search | gain_error_k_pct, dac_step_k_mv, gain_step_pct |
-| comparator | the comparator alone, 8 mismatch seeds a corner | offset_trimmed_mv, offset_untrimmed_mv, trim_range_mv, deadband_mv |
+| comparator | the comparator alone, 8 mismatch seeds a corner | offset_trimmed_mv, offset_untrimmed_mv, trim_range_mv |
+| deadband | the comparator alone, near its threshold after a decision the other way, once a corner | deadband_mv |
+| steps | every residue DAC and test path with its real loads, amplifiers idle | dac_step_k_mv, test_step_k_mv, test_cm_shift_k_mv, zero_tau_k_ns, top_plate_max_v |
 | align | kit flip-flops and the logic that stands in for them in the ramp, 24 random samples | errors |
 
 Every command bench characterises what it needs in the same run. Each stage runs in its own fixture
