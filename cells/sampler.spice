@@ -26,7 +26,6 @@ XLFP LINKP GP BOTP VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input onc
 XGCP GP VDD GMP VSS sg13_lv_nmos w=3u l=0.13u $ cascode, three times the pull-down to keep under 1.5 V at the edge
 XGDP GMP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
 XCBP TOPP BOTP cap_cmim w=7u l=7u $ 75 fF, about four times the gate node
-XPBP BOTP VSS cparasitic c=3f $ bottom plate to substrate
 XSWN VINN GN VSN VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 50 ps with the source
 XINN VINN GN BOTN VSS sg13_lv_nmos w=2u l=0.13u $ lifts the bottom plate to the input, ends its dip as tracking starts
 XBTN BOTN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
@@ -38,7 +37,6 @@ XLFN LINKN GN BOTN VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input onc
 XGCN GN VDD GMN VSS sg13_lv_nmos w=3u l=0.13u $ cascode, three times the pull-down to keep under 1.5 V at the edge
 XGDN GMN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
 XCBN TOPN BOTN cap_cmim w=7u l=7u $ 75 fF, about four times the gate node
-XPBN BOTN VSS cparasitic c=3f $ bottom plate to substrate
 
 * INPUT SHORT
 * Shorts the held input during the tracking phase and opens at the sampling edge, before a test step. A transmission
@@ -99,10 +97,4 @@ XCTP VSP BPT cap_cmim w=3.58u l=3.58u $ rising test capacitor, 20 fF, sets the t
 XCFP VSP BPF cap_cmim w=3.58u l=3.58u $ falling test capacitor, 20 fF
 XCTN VSN BNT cap_cmim w=3.58u l=3.58u $ rising test capacitor, 20 fF
 XCFN VSN BNF cap_cmim w=3.58u l=3.58u $ falling test capacitor, 20 fF
-XPTP BPT VSS cparasitic c=1f $ bottom plate to substrate
-XPFP BPF VSS cparasitic c=1f $ bottom plate to substrate
-XPTN BNT VSS cparasitic c=1f $ bottom plate to substrate
-XPFN BNF VSS cparasitic c=1f $ bottom plate to substrate
-XPSP VSP VSS cparasitic c=3f $ top plates and wiring
-XPSN VSN VSS cparasitic c=3f $ top plates and wiring
 .ends sampler

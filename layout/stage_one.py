@@ -870,134 +870,225 @@ def res_dac1(layout):
 # SAMPLER
 
 def sampler(layout):
-    size = {  # w in um (all l = 0.13 um), and cap_cmim sides, from cells/sampler.spice
-        "STATIC": (0.3, 0.3), "PHASE": (2, 1), "CLOCK": (0.5, 0.75), "SHORT": (0.3, 0.6), "NAND3": (0.75, 0.5),
-        "DRIVER": (0.75, 3), "SWITCH": 5, "BOOST": 1, "ZS": 1, "MAIN": 9.6, "STEP": 5.1, "PUMP": 6.3,
+    size = {  # w in um (l = 0.13 um unless given), and cap_cmim sides, from cells/sampler.spice
+        "IZ": (0.3, 0.3), "PH": (2, 1), "IC": (0.5, 0.75), "IT": (0.5, 1), "SHA": (0.3, 0.3), "SHB": (0.3, 1),
+        "SB": (0.5, 1), "IP": (0.3, 0.3), "NAND3": (0.75, 0.5), "TF": (0.4, 0.8), "DRIVER": (0.5, 2),
+        "SW": 5, "IN": 2, "LINK": 0.5, "DISCHARGE": 1, "CASCODE": 3, "GATE": (5, 0.5), "ZSN": 1, "ZSP": 3,
+        "LIFT": 1, "RECHARGE": 3, "BOOST": 1, "MAIN": 7.75, "STEP": 3.58, "PUMP": 7,
     }
     drawing = Drawing(layout, "sampler")
-    link, lane, strap, via, box = drawing.link, drawing.lane, drawing.strap, drawing.via, drawing.box
+    link, lane, via, box = drawing.link, drawing.lane, drawing.via, drawing.box
 
     # LOGIC
+    # The two NOR PMOS differ in width, so the NOR is two columns joined at SH1 and SHORT.
     columns = [  # name, n strips, p strips, gates, (n w, p w) a finger
-        ("IZ", ["VSS", "ZERON"], ["VDD", "ZERON"], ["ZERO"], size["STATIC"]),
-        ("PH", ["PHB", "PH1", "VSS"], ["PHB", "VDD", "PHB"], ["CLKS", "ZERON"], size["PHASE"]),
-        ("IC", ["VSS", "CLKSN"], ["VDD", "CLKSN"], ["CLKS"], size["CLOCK"]),
-        ("SH", ["SHORT", "VSS", "SHORT"], ["SHORT", "SH1", "VDD"], ["CLKSN", "ZERON"], size["SHORT"]),
-        ("IP", ["VSS", "POLN"], ["VDD", "POLN"], ["POL"], size["STATIC"]),
-        ("TP", ["XPT", "TP1", "TP2", "VSS"], ["XPT", "VDD", "XPT", "VDD"], ["CLKSN", "TEST", "POLN"], size["NAND3"]),
-        ("TN", ["XNT", "TN1", "TN2", "VSS"], ["XNT", "VDD", "XNT", "VDD"], ["CLKSN", "TEST", "POL"], size["NAND3"]),
+        ("TP", ["XPT", "TP1", "TP2", "VSS"], ["XPT", "VDD", "XPT", "VDD"], ["TEST", "POLN", "CLKSN"], size["NAND3"]),
+        ("TFA", ["VSS", "XPF"], ["VDD", "XPF"], ["XNT"], size["TF"]),
+        ("SHA", ["VSS", "SHORT"], ["VDD", "SH1"], ["ZERON"], size["SHA"]),
+        ("SHB", ["VSS", "SHORT"], ["SH1", "SHORT"], ["CLKSN"], size["SHB"]),
+        ("IZ", ["VSS", "ZERON"], ["VDD", "ZERON"], ["ZERO"], size["IZ"]),
+        ("PH", ["PHB", "PH1", "VSS"], ["PHB", "VDD", "PHB"], ["CLKS", "ZERON"], size["PH"]),
+        ("IT", ["VSS", "PHT"], ["VDD", "PHT"], ["PHB"], size["IT"]),
+        ("IC", ["VSS", "CLKSN"], ["VDD", "CLKSN"], ["CLKS"], size["IC"]),
+        ("SB", ["VSS", "SHORTB"], ["VDD", "SHORTB"], ["SHORT"], size["SB"]),
+        ("IP", ["VSS", "POLN"], ["VDD", "POLN"], ["POL"], size["IP"]),
+        ("TFB", ["XNF", "VSS"], ["XNF", "VDD"], ["XPT"], size["TF"]),
+        ("TN", ["XNT", "TN1", "TN2", "VSS"], ["XNT", "VDD", "XNT", "VDD"], ["TEST", "POL", "CLKSN"], size["NAND3"]),
     ]
-    logic_n, logic_p = gate_rows(columns, -10.5, 2.4)
+    probe = Row("n")
+    total = sum(probe.width(wn * len(gates), 0.13, len(gates)) for _, _, _, gates, (wn, _) in columns)
+    logic_n, logic_p = gate_rows(columns, -(total + 0.9 * (len(columns) - 1)) / 2, 4.9)
     place = {device[0][:-1]: device[1] for device in logic_n.devices}
-    drivers = [("DP", "XPT", "BPT", "TP"), ("DN", "XNT", "BNT", "TN")]
+
+    # Test plate drivers over the gates that feed them, the N side the mirror of the P side. Each output strip sits
+    # away from the output column of its gate, which runs up beside it.
+    drivers = [("DPT", "XPT", "BPT", "TP", False), ("DPF", "XPF", "BPF", "TFA", False),
+               ("DNF", "XNF", "BNF", "TFB", True), ("DNT", "XNT", "BNT", "TN", True)]
     driver_p, driver_n = Row("p", rail="VDD", drop=0.1), Row("n", rail="VSS", flip=True, space=1.5, drop=0.1)
     wn, wp = size["DRIVER"]
-    for name, gate, out, column in drivers:
-        driver_p.add(f"{name}P", place[column], wp, 0.13, 2, ["VREFP", out, "VREFP"], [gate, gate], None)
-        driver_n.add(f"{name}N", place[column], wn, 0.13, 2, ["VREFN", out, "VREFN"], [gate, gate], None)
+    for name, gate, out, column, turn in drivers:
+        x = -place["TP" if column == "TN" else "TFA"] - probe.width(wp, 0.13, 1) if turn else place[column]
+        order = (lambda reference: [reference, out] if column in ("TP", "TN") else [out, reference])
+        driver_p.add(f"{name}P", x, wp, 0.13, 1, order("VREFP"), [gate], None, mirror=turn)
+        driver_n.add(f"{name}N", x, wn, 0.13, 1, order("VREFN"), [gate], None, mirror=turn)
 
     # BOOTSTRAPPED SWITCHES
-    switches = Row("n", rail="VSS", space=0.4, drop=0.1)
-    switches.symmetric([["ZS", size["ZS"], 0.13, 1, "VSP", "SHORT", "VSN"]], [
-        [["SWP", size["SWITCH"], 0.13, 4, "VSP", "GP", "VINP"], ["SWN", size["SWITCH"], 0.13, 4, "VSN", "GN", "VINN"]],
-        [["INP", size["BOOST"], 0.13, 1, "BOTP", "GP", "VINP"], ["INN", size["BOOST"], 0.13, 1, "BOTN", "GN", "VINN"]],
-        [["BTP", size["BOOST"], 0.13, 1, "VSS", "PHB", "BOTP"], ["BTN", size["BOOST"], 0.13, 1, "VSS", "PHB", "BOTN"]],
-        [["GCP", size["BOOST"], 0.13, 1, "GMP", "VDD", "GP"], ["GCN", size["BOOST"], 0.13, 1, "GMN", "VDD", "GN"]],
-        [["GDP", size["BOOST"], 0.13, 1, "VSS", "PHB", "GMP"], ["GDN", size["BOOST"], 0.13, 1, "VSS", "PHB", "GMN"]],
-    ], gap=0.9)
-    span = (-15.0, 15.0)
+    switches = Row("n", rail="VSS", drop=0.1)
+    switches.symmetric([["ZSN", size["ZSN"], 0.13, 1, "VSP", "SHORT", "VSN"]], [
+        [["MSP", *size["GATE"], 1, "VSS", "VSP", "VSS"], ["MSN", *size["GATE"], 1, "VSS", "VSN", "VSS"]],
+        [["SWP", size["SW"], 0.13, 1, "VSP", "GP", "VINP"], ["SWN", size["SW"], 0.13, 1, "VSN", "GN", "VINN"]],
+        [["INP", size["IN"], 0.13, 1, "VINP", "GP", "BOTP"], ["INN", size["IN"], 0.13, 1, "VINN", "GN", "BOTN"]],
+        [["LKP", 2 * size["LINK"], 0.13, 2, ["BOTP", "LINKP", "BOTP"], ["PHT", "GP"], None],
+         ["LKN", 2 * size["LINK"], 0.13, 2, ["BOTN", "LINKN", "BOTN"], ["PHT", "GN"], None]],
+        [["BDP", 2 * size["DISCHARGE"], 0.13, 2, ["BOTP", "VSS", "GMP"], "PHB", None],
+         ["BDN", 2 * size["DISCHARGE"], 0.13, 2, ["BOTN", "VSS", "GMN"], "PHB", None]],
+        [["GCP", size["CASCODE"], 0.13, 1, "GMP", "VDD", "GP"], ["GCN", size["CASCODE"], 0.13, 1, "GMN", "VDD", "GN"]],
+    ])
+    span = (-12.4, 12.4)
     stack(drawing, [logic_n, logic_p, driver_p, driver_n, switches], span)
-
-    # Each boost well is its own NWell, tied to the top of its boost capacitor by the row's rail.
-    pumps = {}
-    for sign, side in ((-1, "P"), (1, "N")):
-        row = Row("p", rail=f"TOP{side}")
-        row.add(f"CH{side}", 5.0 * sign - (0.81 if sign < 0 else 0), size["BOOST"], 0.13, 1, "VDD", f"G{side}",
-                f"TOP{side}", mirror=sign < 0)
-        row.add(f"GT{side}", 3.0 * sign - (0.81 if sign < 0 else 0), size["BOOST"], 0.13, 1, f"G{side}", "PHB",
-                f"TOP{side}", mirror=sign < 0)
-        row.draw(drawing, switches.high + 2.6 + 1.15, (1.6, 9.0) if sign > 0 else (-9.0, -1.6))
-        pumps[side] = row
     connect_columns(drawing, [column[0] for column in columns] + [driver[0] for driver in drivers])
 
-    # CAPACITORS
-    base = pumps["P"].high + 2.0
+    # Input short PMOS and LINK pull-ups in a VDD well, and a boost well on each side tied to its top plate
+    lanes = {net: switches.high + 0.55 + 0.5 * index for index, net in enumerate(
+        ("PHB", "SHORT", "GATE", "PHT", "LINK", "VDD", "SHORTB"))}
+    origin = lanes["SHORTB"] + 0.55 + size["ZSP"] + 0.67
+    upper = Row("p", rail="VDD", flip=True)
+    upper.symmetric([["ZSP", size["ZSP"], 0.13, 1, "VSP", "SHORTB", "VSN"]], [
+        [["LUP", size["LIFT"], 0.13, 1, "LINKP", "PHT", "VDD"], ["LUN", size["LIFT"], 0.13, 1, "LINKN", "PHT", "VDD"]]])
+    upper.draw(drawing, origin, (-2.6, 2.6))
+    pumps = {}
     for sign, side in ((-1, "P"), (1, "N")):
-        left = -14.0 if sign < 0 else 14.0
-        main, step, pump = size["MAIN"], size["STEP"], size["PUMP"]
-        capacitor(drawing, f"CS{side}", left if sign < 0 else left - main, base, main, main, f"VS{side}", "VSS",
-                  side=-sign)
-        capacitor(drawing, f"CT{side}", left if sign < 0 else left - step, base + 11.2, step, step, f"VS{side}",
-                  f"B{side}T", side=0)
-        middle = (left if sign < 0 else left - step) + step / 2
-        box("TopMetal1", middle - 0.82, base + main - 0.2, middle + 0.82, base + 11.4)
-        capacitor(drawing, f"CB{side}", -15.5 if sign < 0 else 15.5 - pump, base + 18.7, pump, pump,
-                  f"TOP{side}", f"BOT{side}", side=-sign)
+        row = Row("p", rail=f"TOP{side}", flip=True)
+        for name, w, x, strips, gate in (("GT", size["BOOST"], 6.6, [f"TOP{side}", f"G{side}"], f"LINK{side}"),
+                                         ("TR", size["RECHARGE"], 8.85, ["VDD", f"TOP{side}"], f"G{side}")):
+            row.add(f"{name}{side}", x if sign > 0 else -x - probe.width(w, 0.13, 1), w, 0.13, 1, strips, gate, None,
+                    mirror=sign < 0)
+        row.draw(drawing, origin, (5.6, 10.3) if sign > 0 else (-10.3, -5.6))
+        pumps[side] = row
 
     # logic
-    lane_y = {"ZERO": 4.2, "CLKS": 4.2, "POLN": 4.2, "ZERON": 4.7, "TEST": 4.7, "CLKSN": 5.2, "POL": 5.7}
-    top_gap = (drawing.tags["DPP.g0"][1].top + drawing.tags["DPN.g0"][1].bottom) / 2
-    outputs = gate_logic(drawing, columns, lane_y, {"ZERO", "CLKS", "TEST", "POL"}, {"XPT", "XNT"}, top_gap)
-    for name, gate, out, column in drivers:
+    lane_y = {net: logic_n.high + 0.55 + 0.5 * index for net, index in {
+        "ZERO": 0, "PHB": 0, "POL": 0, "ZERON": 1, "CLKS": 2, "SHORT": 3, "CLKSN": 4, "TEST": 5, "POLN": 6, "XNT": 7,
+        "XPT": 8}.items()}
+    top_gap = (drawing.tags["DPTP.g0"][1].top + drawing.tags["DPTN.g0"][1].bottom) / 2
+    outputs = gate_logic(drawing, [column for column in columns if column[0] != "SHA"], lane_y,
+                         {"ZERO", "CLKS", "TEST", "POL"}, {"XPT", "XPF", "XNF", "XNT"}, top_gap)
+    gate_x = drawing.at("SHAN.g0")[0]
+    via(gate_x, lane_y["ZERON"], 1, 2, "ZERON")
+    drawing.wire("Metal2", [(gate_x, lane_y["ZERON"]), (outputs["ZERON"][0], lane_y["ZERON"])], "ZERON")
+    low, high = drawing.tags["SHAN.d"][1], drawing.tags["SHAP.d"][1]
+    x, y = low.center().x, outputs["SHORT"][1]
+    box("Metal1", x - 0.145, low.bottom - 0.1, x + 0.145, low.top, "SHORT")
+    via(x, y, 1, 2, "SHORT")
+    drawing.wire("Metal2", [(x, y), (outputs["SHORT"][0], y)], "SHORT")
+    box("Metal1", high.right, high.bottom, drawing.tags["SHBP.s"][1].left, high.top, "SH1")
+    for name, gate, out, column, turn in drivers:
         x = outputs[gate][0]
-        last = drawing.tags[f"{name}P.g1"][1].center().x
-        box("Metal1", min(x, last) - 0.145, top_gap - 0.145, max(x, last) + 0.145, top_gap + 0.145, gate)
-    x, _, y = outputs["PHB"]
-    link("PHB", 3, [(x, y), (x, 11.0), (-14.9, 11.0), (-14.9, 20.7)], start=3, end=3)
-    x, _, y = outputs["SHORT"]
-    link("SHORT", 3, [(x, y), (x, 12.9)], start=3, end=4)
-    link("SHORT", 4, [(x, 12.9), (0.2, 12.9), ("ZS.g", 0.2)], start=4)
+        pad = drawing.tags[f"{name}P.g0"][1].center().x
+        box("Metal1", min(x, pad) - 0.145, top_gap - 0.145, max(x, pad) + 0.145, top_gap + 0.145, gate)
 
-    # references and the test plates
-    for net, row in (("VREFP", driver_p), ("VREFN", driver_n)):
-        bars = [drawing.tags[f"{name}{'P' if row is driver_p else 'N'}.s"][1] for name, _, _, _ in drivers]
-        y = bars[0].center().y
-        for bar in bars:
-            via(bar.center().x, y, 1, 2, net)
-        drawing.wire("Metal2", [(min(bar.center().x for bar in bars), y), (max(bar.center().x for bar in bars), y)],
-                     net)
-        drawing.port(net, bars[0].center().x, y, "Metal1")
-    for sign, name, out in ((-1, "DP", "BPT"), (1, "DN", "BNT")):
-        low, high = drawing.tags[f"{name}P.d"][1], drawing.tags[f"{name}N.d"][1]
-        x = low.center().x
-        link(out, 3, [(x, low.top - 0.145), (x, high.bottom + 0.145), (14.4 * sign, high.bottom + 0.145)], end=4)
-        via(x, low.top - 0.145, 1, 3, out)
-        via(x, high.bottom + 0.145, 1, 3, out)
-        plate = drawing.at(f"CT{'P' if sign < 0 else 'N'}.b")[1]
-        link(out, 4, [(14.4 * sign, high.bottom + 0.145), (14.4 * sign, plate)], start=4, end=5)
+    # references and test plate outputs
+    # The short NMOS strips leave no room beside the output vias, so VREFN is taken off their rail ends.
+    def terminal(device, net):
+        return next(box for tag, (other, box, _) in drawing.tags.items() if tag.startswith(f"{device}.") and other == net)
 
-    # switches, boost wells and capacitors, one side the mirror of the other
-    rail_y = switches.rail_box.center().y
+    for net, row in (("VREFP", "P"), ("VREFN", "N")):
+        strips = [terminal(f"{name}{row}", net) for name, _, _, _, _ in drivers]
+        y = strips[0].center().y if row == "P" else strips[0].top + 0.23
+        for strip in strips:
+            at = strip.center().y if row == "P" else strip.top + 0.23
+            box("Metal1", strip.left, strip.bottom, strip.right, max(strip.top, at), net)
+            via(strip.center().x, at, 1, 2, net)
+            drawing.wire("Metal2", [(strip.center().x, at), (strip.center().x, y)], net)
+        drawing.wire("Metal2", [(strips[0].center().x, y), (strips[-1].center().x, y)], net)
+        drawing.port(net, strips[0].center().x, strips[0].center().y if row == "P" else y, "Metal1")
+    for name, gate, out, column, turn in drivers:
+        low, high = terminal(f"{name}P", out), terminal(f"{name}N", out)
+        link(out, 3, [(low.center().x, low.top - 0.145), (high.center().x, high.bottom + 0.145)])
+        via(high.center().x, high.bottom + 0.145, 3, 4, out)
+
+    # switch row, each side the mirror of the other
+    def join(net, first, second, bottom, top):
+        """Metal1 across the gap between two facing boxes."""
+        left, right = sorted((first, second), key=lambda shape: shape.center().x)
+        box("Metal1", left.right, bottom, right.left, top, net)
+
     for sign, side in ((-1, "P"), (1, "N")):
-        strip = drawing.tags[f"ZS.{'s' if side == 'P' else 'd'}"][1]
-        bar = drawing.tags[f"SW{side}.s"][1]
-        box("Metal1", strip.left, bar.bottom, strip.right, strip.bottom, f"VS{side}")
-        box("Metal1", min(strip.center().x, bar.center().x), bar.bottom, max(strip.center().x, bar.center().x),
-            bar.top, f"VS{side}")
-        island = drawing.at(f"CS{side}.t")
-        link(f"VS{side}", 4, [island, (island[0], bar.center().y)], start=4)
-        drawing.port(f"VS{side}", island[0], island[1] - 3.0, "Metal4")
-        drawing.lane(f"VIN{side}", 19.7, [(f"SW{side}.d", 0.475 * -sign), (f"IN{side}.d", 18.1)])
-        drawing.port(f"VIN{side}", 3.5 * sign, 19.7, "Metal3")
-        drawing.lane(f"G{side}", 20.2, [(f"SW{side}.g",), (f"IN{side}.g", 0.25 * -sign), (f"GC{side}.d", 18.1),
-                                        (f"CH{side}.g", 0.245 * sign), (f"GT{side}.s", 0.0)])
-        drawing.lane("VDD", 21.2, [(f"GC{side}.g", 0.25 * -sign), (f"CH{side}.s", 0.0)])
-        link(f"GM{side}", 2, [(f"GC{side}.s", 17.25), (f"GD{side}.d", 17.25)])
-        drawing.lane(f"BOT{side}", 17.6, [(f"IN{side}.s", 17.6), (f"BT{side}.d", 17.6)], reach=[9.5 * sign], tall=True)
-        plate = drawing.tags[f"CB{side}.b"][1]
-        link(f"BOT{side}", 4, [(9.5 * sign, 17.6), (9.5 * sign, plate.bottom + 0.5)], start=3, end=5)
-        island = drawing.at(f"CB{side}.t")
-        link(f"TOP{side}", 4, [island, (island[0], pumps[side].rail_box.center().y)], start=4)
-        plate = drawing.tags[f"CS{side}.b"][1]
-        link("VSS", 4, [(13.4 * sign, plate.bottom + 0.5), (13.4 * sign, rail_y)], start=5)
-    drawing.lane("PHB", 20.7, [(name, 0.0) for name in ("BTP.g", "GDP.g", "BTN.g", "GDN.g")] +
-                 [("GTP.g", -0.245), ("GTN.g", 0.245)], reach=[-14.9])
-    link("VDD", 4, [(-12.5, 21.2), (-12.5, driver_p.rail_box.center().y)], start=3)
-    drawing.wire("Metal3", [(-12.5, 21.2), (8.12, 21.2)], "VDD")
+        tag = lambda name: drawing.tags[name][1]
+        bottom = tag(f"SW{side}.d").bottom
+        join(f"VIN{side}", tag(f"SW{side}.d"), tag(f"IN{side}.s"), bottom, bottom + 1.5)
+        bar = tag(f"LK{side}.s")
+        strip = tag(f"IN{side}.d")
+        box("Metal1", strip.left, bar.bottom, strip.right, strip.bottom, f"BOT{side}")
+        join(f"BOT{side}", strip, bar, bar.bottom, bar.top)
+        outer = pya.DBox(bar.right - 0.16, bottom, bar.right, bottom + 0.5) if sign > 0 else \
+            pya.DBox(bar.left, bottom, bar.left + 0.16, bottom + 0.5)
+        join(f"BOT{side}", outer, tag(f"BD{side}.0"), bottom, bottom + 0.5)
+        join(f"GM{side}", tag(f"BD{side}.2"), tag(f"GC{side}.s"), bottom, bottom + 1.0)
 
-    # supplies
+        center = tag(f"ZSN.{'s' if side == 'P' else 'd'}").center().x
+        spine = tag(f"SW{side}.s").center().x
+        low = bottom + 0.5
+        link(f"VS{side}", 2, [(center, low), (spine, low)])
+        via(spine, low, 2, 4, f"VS{side}")
+        link(f"VS{side}", 3, [(f"MS{side}.g",), (spine, drawing.at(f"MS{side}.g")[1])], end=4)
+
+    # lanes between the switch row and the rows above
+    for net in ("PHB", "PHT", "SHORT", "SHORTB"):
+        x, _, high = outputs[net]
+        link(net, 4, [(x, high), (x, lanes[net])], start=3, end=3)
+    lane("PHB", lanes["PHB"], [("BDP.g",), ("BDN.g",)], reach=[outputs["PHB"][0]])
+    lane("SHORT", lanes["SHORT"], [("ZSN.g", -0.15)], reach=[outputs["SHORT"][0]])
+    lane("SHORTB", lanes["SHORTB"], [("ZSP.g", 0.15)], reach=[outputs["SHORTB"][0]])
+    lane("PHT", lanes["PHT"], [(f"{name}{side}.g{index}", -0.25 * sign) for sign, side in ((-1, "P"), (1, "N"))
+                               for name, index in (("LK", "0"),)] +
+         [(f"LU{side}.g", 0.25 * sign) for sign, side in ((-1, "P"), (1, "N"))], reach=[outputs["PHT"][0]])
+    rail = upper.rail_box.center().y
+    for sign, side in ((-1, "P"), (1, "N")):
+        top = drawing.tags[f"GC{side}.d"][1].top
+        lane(f"G{side}", lanes["GATE"], [(f"SW{side}.g",), (f"IN{side}.g",), (f"LK{side}.g1", 0.25 * sign),
+                                         (f"GC{side}.d", top), (f"TR{side}.g", 0.25 * sign), (f"GT{side}.d", 0.0)])
+        lane(f"LINK{side}", lanes["LINK"], [(f"LK{side}.d", top), (f"GT{side}.g", -0.25 * sign),
+                                            (f"LU{side}.s", 0.0)])
+        lane("VDD", lanes["VDD"], [(f"GC{side}.g", -0.25 * sign), (f"TR{side}.s", 0.0)], reach=[0.0])
+        middle = drawing.tags[f"ZSP.{'s' if side == 'P' else 'd'}"][1].center()
+        spine = drawing.tags[f"SW{side}.s"][1].center().x
+        link(f"VS{side}", 2, [(middle.x, middle.y), (0.5 * sign, middle.y)], end=3)
+        link(f"VS{side}", 3, [(0.5 * sign, middle.y), (spine, middle.y)], start=3, end=4)
+    link("VDD", 4, [(0.0, logic_p.rail_box.center().y), (0.0, rail)], start=1, end=1)
+    via(0.0, lanes["VDD"], 3, 4, "VDD")
+
+    # CAPACITORS
+    # Main and test capacitors of a side share one TopMetal1 top plate, brought down to the switch row on Metal4.
+    # The boost capacitors sit above them.
+    main, step, pump = size["MAIN"], size["STEP"], size["PUMP"]
+    jog = upper.high + 0.6
+    island = upper.high + 1.6
+    base = upper.high + 3.0
+    folded = base + step + 1.5
+    boost = folded + step + 1.44
+    e_rail = switches.rail_box.center().y
+    for sign, side in ((-1, "P"), (1, "N")):
+        corner = lambda inner, width: inner * sign if sign > 0 else -inner - width
+        capacitor(drawing, f"CS{side}", corner(1.0, main), base, main, main, f"VS{side}", "VSS", side=0)
+        capacitor(drawing, f"CT{side}", corner(10.25, step), base, step, step, f"VS{side}", f"B{side}T", side=0)
+        capacitor(drawing, f"CF{side}", corner(10.25, step), folded, step, step, f"VS{side}", f"B{side}F", side=0)
+        capacitor(drawing, f"CB{side}", corner(0.75, pump), boost, pump, pump, f"TOP{side}", f"BOT{side}",
+                  side=sign)
+        for low, high in ((base, base + step), (folded, min(base + main, folded + step))):
+            box("TopMetal1", 8.0 * sign, low + 0.2, 10.9 * sign, high - 0.2)
+
+        # top plates down to the switch row
+        spine = drawing.tags[f"SW{side}.s"][1].center().x
+        box("TopMetal1", spine - 0.82, island - 0.82, spine + 0.82, base + 1.0)
+        box("TopVia1", spine - 0.21, island - 0.21, spine + 0.21, island + 0.21)
+        box("Metal5", spine - 0.5, island - 0.5, spine + 0.5, island + 0.5, f"VS{side}")
+        link(f"VS{side}", 4, [(spine, island), (spine, drawing.tags[f"SW{side}.s"][1].bottom + 0.5)], start=5, end=4)
+        drawing.port(f"VS{side}", spine, lanes["GATE"], "Metal4")
+
+        # bottom plates
+        plate = lambda name: drawing.tags[f"{name}.b"][1].bottom + 0.3
+        link("VSS", 4, [(6.0 * sign, plate(f"CS{side}")), (6.0 * sign, e_rail)], start=5, end=1)
+        test = terminal(f"D{side}TN", f"B{side}T").center().x
+        link(f"B{side}T", 4, [(test, terminal(f"D{side}TN", f"B{side}T").bottom + 0.145), (test, plate(f"CT{side}"))],
+             start=4, end=5)
+        fall = terminal(f"D{side}FN", f"B{side}F").center().x
+        link(f"B{side}F", 4, [(fall, terminal(f"D{side}FN", f"B{side}F").bottom + 0.145), (fall, jog)], start=4, end=3)
+        link(f"B{side}F", 3, [(fall, jog), (12.5 * sign, jog)], start=3, end=4)
+        link(f"B{side}F", 4, [(12.5 * sign, jog), (12.5 * sign, plate(f"CF{side}"))], start=4, end=5)
+        bottom = drawing.tags[f"BD{side}.0"][1]
+        link(f"BOT{side}", 4, [(bottom.center().x, bottom.bottom + 0.5), (bottom.center().x, plate(f"CB{side}"))],
+             start=1, end=5)
+        x, y = drawing.at(f"CB{side}.t")
+        link(f"TOP{side}", 4, [(x, y), (x, pumps[side].rail_box.center().y)], start=4, end=1)
+
+    # ports and supplies
+    for side in "PN":
+        strip = drawing.tags[f"SW{side}.d"][1]
+        other = drawing.tags[f"IN{side}.s"][1]
+        drawing.port(f"VIN{side}", (strip.center().x + other.center().x) / 2, strip.bottom + 0.75, "Metal1")
     for x in (span[0] + 0.2, span[1] - 0.2):
-        link("VSS", 2, [(x, logic_n.rail_box.center().y), (x, rail_y)])
+        link("VSS", 2, [(x, logic_n.rail_box.center().y), (x, e_rail)])
     drawing.port("VDD", 0.0, logic_p.rail_box.center().y, "Metal1")
     drawing.port("VSS", 0.0, logic_n.rail_box.center().y, "Metal1")
     drawing.check()
