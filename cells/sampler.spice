@@ -9,8 +9,8 @@ XPH3 PHB CLKS VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND pull-up
 XPH4 PHB ZERON VDD VDD sg13_lv_pmos w=1u l=0.13u $ NAND pull-up
 XIC1 CLKSN CLKS VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ hold phase for the test step and the short
 XIC2 CLKSN CLKS VDD VDD sg13_lv_pmos w=0.75u l=0.13u $ hold phase for the test step and the short
-XIT1 PHT PHB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ tracking phase for the boost PMOS gate drive
-XIT2 PHT PHB VDD VDD sg13_lv_pmos w=1u l=0.13u $ tracking phase for the boost PMOS gate drive
+XIT1 PHT PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ tracking phase for the boost PMOS gate drive, 10 fF of drawn wiring
+XIT2 PHT PHB VDD VDD sg13_lv_pmos w=2u l=0.13u $ releases LINK 0.1 ns sooner at ss_cold through 10 fF of wiring
 
 * BOOTSTRAPPED SWITCHES
 * The PMOS from the boost capacitor to the switch gate takes its own gate (LINK) from the bottom plate while
@@ -19,24 +19,24 @@ XSWP VINP GP VSP VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 
 XINP VINP GP BOTP VSS sg13_lv_nmos w=2u l=0.13u $ lifts the bottom plate to the input, ends its dip as tracking starts
 XBTP BOTP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
 XTPP TOPP GP VDD TOPP sg13_lv_pmos w=3u l=0.13u $ recharges the boost capacitor, and keeps the bottom plate dip small
-XGTP TOPP LINKP GP TOPP sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
+XGTP TOPP LINKP GP TOPP sg13_lv_pmos w=2u l=0.13u $ connects the boost to the gate while tracking, through 7 fF of drawn wiring
 XLUP LINKP PHT VDD VDD sg13_lv_pmos w=1u l=0.13u $ turns the boost PMOS off in hold
 XLDP LINKP PHT BOTP VSS sg13_lv_nmos w=0.5u l=0.13u $ starts tracking from the discharged bottom plate
 XLFP LINKP GP BOTP VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input once the gate is boosted
 XGCP GP VDD GMP VSS sg13_lv_nmos w=3u l=0.13u $ cascode, three times the pull-down to keep under 1.5 V at the edge
 XGDP GMP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
-XCBP TOPP BOTP cap_cmim w=7u l=7u $ 75 fF, about four times the gate node
+XCBP TOPP BOTP cap_cmim w=8u l=8u $ 98 fF, about three times the gate node with its drawn wiring
 XSWN VINN GN VSN VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 50 ps with the source
 XINN VINN GN BOTN VSS sg13_lv_nmos w=2u l=0.13u $ lifts the bottom plate to the input, ends its dip as tracking starts
 XBTN BOTN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
 XTPN TOPN GN VDD TOPN sg13_lv_pmos w=3u l=0.13u $ recharges the boost capacitor, and keeps the bottom plate dip small
-XGTN TOPN LINKN GN TOPN sg13_lv_pmos w=1u l=0.13u $ connects the boost to the gate while tracking
+XGTN TOPN LINKN GN TOPN sg13_lv_pmos w=2u l=0.13u $ connects the boost to the gate while tracking, through 7 fF of drawn wiring
 XLUN LINKN PHT VDD VDD sg13_lv_pmos w=1u l=0.13u $ turns the boost PMOS off in hold
 XLDN LINKN PHT BOTN VSS sg13_lv_nmos w=0.5u l=0.13u $ starts tracking from the discharged bottom plate
 XLFN LINKN GN BOTN VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input once the gate is boosted
 XGCN GN VDD GMN VSS sg13_lv_nmos w=3u l=0.13u $ cascode, three times the pull-down to keep under 1.5 V at the edge
 XGDN GMN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ turns the switch off at the sampling edge
-XCBN TOPN BOTN cap_cmim w=7u l=7u $ 75 fF, about four times the gate node
+XCBN TOPN BOTN cap_cmim w=8u l=8u $ 98 fF, about three times the gate node with its drawn wiring
 
 * INPUT SHORT
 * Shorts the held input during the tracking phase and opens at the sampling edge, before a test step. A transmission

@@ -871,10 +871,10 @@ def res_dac1(layout):
 
 def sampler(layout):
     size = {  # w in um (l = 0.13 um unless given), and cap_cmim sides, from cells/sampler.spice
-        "IZ": (0.3, 0.3), "PH": (2, 1), "IC": (0.5, 0.75), "IT": (0.5, 1), "SHA": (0.3, 0.3), "SHB": (0.3, 1),
+        "IZ": (0.3, 0.3), "PH": (2, 1), "IC": (0.5, 0.75), "IT": (1, 2), "SHA": (0.3, 0.3), "SHB": (0.3, 1),
         "SB": (0.5, 1), "IP": (0.3, 0.3), "NAND3": (0.75, 0.5), "TF": (0.4, 0.8), "DRIVER": (0.5, 2),
         "SW": 5, "IN": 2, "LINK": 0.5, "DISCHARGE": 1, "CASCODE": 3, "GATE": (5, 0.5), "ZSN": 1, "ZSP": 3,
-        "LIFT": 1, "RECHARGE": 3, "BOOST": 1, "MAIN": 7.75, "STEP": 3.58, "PUMP": 7,
+        "LIFT": 1, "RECHARGE": 3, "BOOST": 2, "MAIN": 7.75, "STEP": 3.58, "PUMP": 8,
     }
     drawing = Drawing(layout, "sampler")
     link, lane, via, box = drawing.link, drawing.lane, drawing.via, drawing.box
@@ -930,8 +930,8 @@ def sampler(layout):
 
     # Input short PMOS and LINK pull-ups in a VDD well, and a boost well on each side tied to its top plate
     lanes = {net: switches.high + 0.55 + 0.5 * index for index, net in enumerate(
-        ("PHB", "SHORT", "GATE", "PHT", "LINK", "VDD", "SHORTB"))}
-    origin = lanes["SHORTB"] + 0.55 + size["ZSP"] + 0.67
+        ("PHB", "SHORT", "SHORTB", "GATE", "PHT", "VDD", "LINK"))}
+    origin = max(lanes.values()) + 0.55 + size["ZSP"] + 0.67
     upper = Row("p", rail="VDD", flip=True)
     upper.symmetric([["ZSP", size["ZSP"], 0.13, 1, "VSP", "SHORTB", "VSN"]], [
         [["LUP", size["LIFT"], 0.13, 1, "LINKP", "PHT", "VDD"], ["LUN", size["LIFT"], 0.13, 1, "LINKN", "PHT", "VDD"]]])
@@ -943,7 +943,7 @@ def sampler(layout):
                                          ("TR", size["RECHARGE"], 8.85, ["VDD", f"TOP{side}"], f"G{side}")):
             row.add(f"{name}{side}", x if sign > 0 else -x - probe.width(w, 0.13, 1), w, 0.13, 1, strips, gate, None,
                     mirror=sign < 0)
-        row.draw(drawing, origin, (5.6, 10.3) if sign > 0 else (-10.3, -5.6))
+        row.draw(drawing, origin, (5.6, 11.3) if sign > 0 else (-11.3, -5.6))
         pumps[side] = row
 
     # logic
@@ -1028,8 +1028,10 @@ def sampler(layout):
         top = drawing.tags[f"GC{side}.d"][1].top
         lane(f"G{side}", lanes["GATE"], [(f"SW{side}.g",), (f"IN{side}.g",), (f"LK{side}.g1", 0.25 * sign),
                                          (f"GC{side}.d", top), (f"TR{side}.g", 0.25 * sign), (f"GT{side}.d", 0.0)])
-        lane(f"LINK{side}", lanes["LINK"], [(f"LK{side}.d", top), (f"GT{side}.g", -0.25 * sign),
-                                            (f"LU{side}.s", 0.0)])
+        strip = drawing.tags[f"LK{side}.d"][1]
+        link(f"LINK{side}", 4, [(strip.center().x, strip.bottom + 0.145), (strip.center().x, lanes["LINK"])], end=3)
+        lane(f"LINK{side}", lanes["LINK"], [(f"GT{side}.g", -0.25 * sign), (f"LU{side}.s", 0.0)],
+             reach=[strip.center().x])
         lane("VDD", lanes["VDD"], [(f"GC{side}.g", -0.25 * sign), (f"TR{side}.s", 0.0)], reach=[0.0])
         middle = drawing.tags[f"ZSP.{'s' if side == 'P' else 'd'}"][1].center()
         spine = drawing.tags[f"SW{side}.s"][1].center().x
@@ -1068,7 +1070,7 @@ def sampler(layout):
 
         # bottom plates
         plate = lambda name: drawing.tags[f"{name}.b"][1].bottom + 0.3
-        link("VSS", 4, [(6.0 * sign, plate(f"CS{side}")), (6.0 * sign, e_rail)], start=5, end=1)
+        link("VSS", 4, [(5.3 * sign, plate(f"CS{side}")), (5.3 * sign, e_rail)], start=5, end=1)
         test = terminal(f"D{side}TN", f"B{side}T").center().x
         link(f"B{side}T", 4, [(test, terminal(f"D{side}TN", f"B{side}T").bottom + 0.145), (test, plate(f"CT{side}"))],
              start=4, end=5)
