@@ -19,7 +19,7 @@ XSWP VINP GP VSP VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 
 XINP VINP GP BOTP VSS sg13_lv_nmos w=2u l=0.13u $ lifts the bottom plate to the input, ends its dip as tracking starts
 XBTP BOTP PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
 XTPP TOPP GP VDD TOPP sg13_lv_pmos w=3u l=0.13u $ recharges the boost capacitor, and keeps the bottom plate dip small
-XGTP TOPP LINKP GP TOPP sg13_lv_pmos w=2u l=0.13u $ connects the boost to the gate while tracking, through 7 fF of drawn wiring
+XGTP TOPP LINKP GP TOPP sg13_lv_pmos w=2u l=0.13u $ connects the boost to the gate, sized for 7 fF of drawn wiring
 XLUP LINKP PHT VDD VDD sg13_lv_pmos w=1u l=0.13u $ turns the boost PMOS off in hold
 XLDP LINKP PHT BOTP VSS sg13_lv_nmos w=0.5u l=0.13u $ starts tracking from the discharged bottom plate
 XLFP LINKP GP BOTP VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input once the gate is boosted
@@ -30,7 +30,7 @@ XSWN VINN GN VSN VSS sg13_lv_nmos w=5u l=0.13u $ 110 ohm with the gate boosted, 
 XINN VINN GN BOTN VSS sg13_lv_nmos w=2u l=0.13u $ lifts the bottom plate to the input, ends its dip as tracking starts
 XBTN BOTN PHB VSS VSS sg13_lv_nmos w=1u l=0.13u $ discharges the bottom plate during hold
 XTPN TOPN GN VDD TOPN sg13_lv_pmos w=3u l=0.13u $ recharges the boost capacitor, and keeps the bottom plate dip small
-XGTN TOPN LINKN GN TOPN sg13_lv_pmos w=2u l=0.13u $ connects the boost to the gate while tracking, through 7 fF of drawn wiring
+XGTN TOPN LINKN GN TOPN sg13_lv_pmos w=2u l=0.13u $ connects the boost to the gate, sized for 7 fF of drawn wiring
 XLUN LINKN PHT VDD VDD sg13_lv_pmos w=1u l=0.13u $ turns the boost PMOS off in hold
 XLDN LINKN PHT BOTN VSS sg13_lv_nmos w=0.5u l=0.13u $ starts tracking from the discharged bottom plate
 XLFN LINKN GN BOTN VSS sg13_lv_nmos w=0.5u l=0.13u $ keeps LINK on the input once the gate is boosted

@@ -970,7 +970,8 @@ def sampler(layout):
     # references and test plate outputs
     # The short NMOS strips leave no room beside the output vias, so VREFN is taken off their rail ends.
     def terminal(device, net):
-        return next(box for tag, (other, box, _) in drawing.tags.items() if tag.startswith(f"{device}.") and other == net)
+        return next(shape for tag, (other, shape, _) in drawing.tags.items()
+                    if tag.startswith(f"{device}.") and other == net)
 
     for net, row in (("VREFP", "P"), ("VREFN", "N")):
         strips = [terminal(f"{name}{row}", net) for name, _, _, _, _ in drivers]
