@@ -947,9 +947,11 @@ def sampler(layout):
         pumps[side] = row
 
     # logic
+    # The static POLN and the NAND outputs lie between quiet lanes. Beside TEST, POLN was kicked 0.39 V past the rails
+    # by each TEST edge, which put 1.71 V across the POL inverter and XTP6 at ss_cold_high.
     lane_y = {net: logic_n.high + 0.55 + 0.5 * index for net, index in {
-        "ZERO": 0, "PHB": 0, "POL": 0, "ZERON": 1, "CLKS": 2, "SHORT": 3, "CLKSN": 4, "TEST": 5, "POLN": 6, "XNT": 7,
-        "XPT": 8}.items()}
+        "ZERO": 0, "PHB": 0, "POL": 0, "XPT": 1, "ZERON": 2, "POLN": 3, "SHORT": 4, "XNT": 5, "CLKS": 6, "TEST": 7,
+        "CLKSN": 8}.items()}
     top_gap = (drawing.tags["DPTP.g0"][1].top + drawing.tags["DPTN.g0"][1].bottom) / 2
     outputs = gate_logic(drawing, [column for column in columns if column[0] != "SHA"], lane_y,
                          {"ZERO", "CLKS", "TEST", "POL"}, {"XPT", "XPF", "XNF", "XNT"}, top_gap)
