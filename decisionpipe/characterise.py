@@ -18,6 +18,7 @@ SPREAD = 0.06
 # Expected stage input common mode below VDD, from the amplifiers' common-mode drop.
 DROP = 0.32
 CHECK_LEVELS = [0.27, -0.21, 0.09, -0.29, 0.17, -0.05, 0.31, -0.13]
+ROUNDS = ("first", "second", "third")
 
 
 @dataclasses.dataclass
@@ -137,15 +138,18 @@ def expected_commons(context):
 
 def characterise(context, workers=bench.WORKERS):
     """Every stage probed side by side and Tamp swept; codes chained from stage one up, checked in the fixtures
-    and corrected twice; then the comparators trimmed at the common modes that the chain gives."""
+    and corrected once a round; then the comparators trimmed at the common modes that the chain gives."""
     jobs = [lambda: tamp_sweep(context)]
     jobs += [lambda k=k, commons=commons: probe(context, k, commons)
              for k, commons in enumerate(expected_commons(context), 1)]
     times, *figures = ngspice.parallel(jobs, workers)
-    first = chain(context, figures, times)
-    first_checks = check(context, first, workers, "first")
-    second = refine(context, first, first_checks, figures, times)
-    plan = refine(context, second, check(context, second, workers, "second"), figures, times, (first, first_checks))
+    plan = chain(context, figures, times)
+    earlier = None
+    # Gain is concave in the integration time and the common modes move down the chain, so the secant through the
+    # last two checked codes needs three rounds to settle at the fast corner.
+    for name in ROUNDS:
+        checks = check(context, plan, workers, name)
+        plan, earlier = refine(context, plan, checks, figures, times, earlier), (plan, checks)
     plan.trims = comparator.search(context, plan.trims, plan.commons)
     write_parameters(context, figures, times, plan)
     return plan, figures, times
