@@ -122,7 +122,11 @@ circuit as it stands.
      - CI time
      - Codes come from cell-sized stage fixtures run side by side (W3). The ramp runs align as logic under
        d_cosim with trtol kept at 20, which cost 92 CPU s against 150 s for the kit flip-flops on one 8-sample
-       segment at tt (scratch runs); the align bench holds the two to the same codes at every corner.
+       segment at tt (scratch runs); the align bench holds the two to the same codes at every corner. The drawn
+       comparator extracted 174 transistors, 124 of them trim-bank fingers, and six of them were half of the
+       converter's cost (a 40 ns scratch segment: 180 CPU s, 107 s with the schematic comparator); its bank is
+       now drawn as single fingers (70 transistors). Ramp and sine run in 64-sample segments, which repeat the
+       warm-up and latency half as often.
      - README CPU table; align bench
      - yes
    * - V2
@@ -131,10 +135,11 @@ circuit as it stands.
      - fails residue_gain
      - Each stage's fit now carries its own cubic term, so the compression stays out of the step, and each gain
        aims at 2 Dk / Dk-1 with D0 = D1. The residue DACs are built of equal units with a replica of amp_lin's
-       load, and the step bench measures every step directly. The steps were within 0.17 % at every corner with
-       the earlier amplifiers, and are 1.43 % apart at tt with the reworked ones, so the units need retuning.
+       load, and the step bench measures every step directly. After the amplifier rework the units were retuned
+       and amp_lin's level-shift switches widened, so the steps are 0.07, 0.09 and 0.24 % apart at tt, ss_cold
+       and ff_hot in the bench and within 0.3 % at the conversion common modes.
      - steps bench, dac_step_k_mv; residue bench
-     - yes, tt; still open
+     - yes
    * - V3
      - amp_linearity at 4.62 mV against 5 mV on the schematic.
      - margin
@@ -155,17 +160,20 @@ circuit as it stands.
      - device stress
      - The DAC halves now return straight from PRE_B, inside the precharge, and no half of one side falls. The
        plates peak at 1.419 V at ff_hot from clock feedthrough, under the 1.5 V drain-source rating of the idle
-       cascode. The sampler's boost PMOS see 2.03 V gate to source at ff_hot, over the 1.65 V rating. Still open.
+       cascode. The sampler's boost PMOS gates now follow the bottom plate, as in the classic bootstrapped switch,
+       and no sampler device exceeds 1.65 V gate to source nor 1.5 V drain to source at ff_hot or at the crossed
+       corner ss_cold_high (1.494 V worst, extracted).
      - steps bench, top_plate_max_v
      - yes
    * - V6
      - One amp_lin at two common modes.
      - margin
-     - At ss_cold stage two's gain cannot be trimmed to 2, and at code 128 amp_lin's gain spreads from 1.49 at
-       ss_cold to 2.46 at ff_hot while Tamp stays nearly flat, so the gain trim cannot reach 2 at either extreme
-       corner. Still open.
+     - At code 128 amp_lin's gain spread from 1.49 at ss_cold to 2.46 at ff_hot while Tamp stayed nearly flat.
+       tamp now charges its ramp from a copy of the amplifiers' tail current, and every stage reaches gain 2 at
+       codes 52 to 171 at every corner. The residue gain still misses at ff_hot, where the common modes alternate
+       down the chain (V4).
      - residue and linearity benches at every corner
-     - yes; still open
+     - yes
    * - V7
      - The comparator was trimmed and measured at 0.90 V only.
      - hides a fault
@@ -176,8 +184,9 @@ circuit as it stands.
    * - V8
      - Whole-pipeline transients at reltol 1e-3.
      - hides a fault
-     - ``make tolerance`` compares one 32-sample ramp segment at reltol 1e-3 and 1e-4 at every corner. Not run yet.
-       Stage fixtures moved by 0.3 mV at most between the two at tt.
+     - ``make tolerance`` compares one 32-sample ramp segment through mid-scale at reltol 1e-3 and 1e-4 at every
+       corner. At ss_cold the tight run found no operating point, so no comparison has been made. Stage fixtures
+       moved by 0.3 mV at most between the two at tt. Still open.
      - ``make tolerance``
      - no
    * - W1
@@ -204,7 +213,9 @@ circuit as it stands.
    * - W4
      - Inside the comparator's deadband its latch copies the previous decision.
      - margin
-     - Measured, not removed: 2.7 to 3.5 mV at ss_cold. The comparator bench prints deadband_mv at every corner
-       for the engine and the model.
-     - comparator bench, deadband_mv; ``make decision``
+     - Measured, not removed. On the drawn comparator the latch keeps the previous decision for every input up to
+       20 mV at ss_cold (2.9 mV on the schematic), 0.2 mV at tt and 0.08 mV at ff_hot, because the StrongARM
+       regenerates slowly where Vtn + |Vtp| nears 1.08 V. The deadband bench prints it once a corner for the
+       engine and the model; the comparator must get faster at ss_cold or the DAC edge later there. Still open.
+     - deadband bench, deadband_mv; ``make decision``
      - yes
