@@ -90,9 +90,9 @@ and 1e-4.
 
 Every command bench characterises what it needs in the same run. Each stage runs in its own fixture
 (netlists/fixtureK.spice under benches/stage.sp) with bench clocks of real edges, its previous residue DAC as
-input capacitor and the next stage as load. Probes at two input common modes, two checks and a secant correction
-give the gain and offset codes, chained from stage one up, and each comparator is trimmed at the common mode that
-the chain gives. The run writes its block figures to parameters.txt in its folder. The calibration engine and the
+input capacitor and the next stage as load. Probes at two input common modes, then three rounds of checks, each
+followed by a secant correction, give the gain and offset codes, chained from stage one up, and each comparator is
+trimmed at the common mode that the chain gives. The run writes its block figures to parameters.txt in its folder. The calibration engine and the
 real-number model will replace this search.
 
 ## Simulation cost
