@@ -389,9 +389,21 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   3bc018c). The extremes fail because the gain trim cannot reach 2 there; at tt the search leaves stage two 2.7 %
   from its target, because its gain moves 12 % per 0.1 V of input common mode and the chain moves that common
   mode after stage two was checked.
+  Attempt 2: tamp tracks the amplifiers' tail current, so every gain code lies inside the trim, and the search
+  runs three rounds of checks with the output common mode on the secant too. Result at ff_hot: 3.47 %, stage two at
+  1.931 (``signoff sim signoff/decisionpipe.toml residue --corner ff_hot`` at commit 7618b46 with the three rounds,
+  before the level-shift change); with two rounds and the common mode proportional to Tamp it was 5.00 %. Stage
+  one settles to 0.23 %, but each round moves the common mode of the next stage, whose output common mode moves
+  up to 2.2 times its input's at ff_hot, and whose gain moves 4 to 14 % per 0.1 V. The probes sit at 0.95 and
+  1.04 V there while the chain puts stages two to five between 0.82 and 0.98 V, so the gain slope is extrapolated.
+  Attempt 3 must lower the amplifiers' common-mode gain (the architecture's 0.7) or trim each stage at the common
+  mode that the trimmed stage before it really gives, as the calibration engine will.
 - **amp_linearity.** Attempt 1: amp_lin reworked for a 0.40 V drop and residue DACs without memory. Result:
   9.43 mV at ss_cold (stage one at the end of its gain trim, gain 1.94), 3.01 mV at tt and 1.04 mV at ff_hot
-  (the clean-clone CI run of commit 41ffdd4).
+  (the clean-clone CI run of commit 41ffdd4). Attempt 2: tracking tamp and 2 um level-shift switches. Met:
+  0.71, 3.21 and 2.02 mV at tt, ss_cold and ff_hot (``signoff run signoff/decisionpipe.toml`` at commit d60d51b,
+  stopped after its linearity runs), and 1.89, 3.48 and 2.67 mV with amp_lin drawn and extracted (branch allay,
+  ``signoff sim signoff/amp_lin.toml linearity --corner C``).
 - **ramp_missing_codes.** Attempt 1: the trim search of this round with align as logic, the amplifier and residue
   DAC rework. Result: no missing code at tt, 6 at ss_cold and 1 at ff_hot, and no backward step at any corner
   (the clean-clone CI run of commit 41ffdd4). Before the rework the ramp missed 2 codes at tt
