@@ -378,6 +378,27 @@ Device voltages
 - **Moved:** the test step fell 0.45 % at tt, and the test common-mode shift at ss_cold rose from 2.6 to 4.9 mV
   (``signoff sim signoff/decisionpipe.toml steps --corner C``).
 
+amp_lin drawn, not yet merged
+-----------------------------
+
+- **Done:** amp_lin is redrawn at its present schematic with single-finger devices outside the two
+  common-centroid pairs, DRC and LVS clean, 528 um2, 30 extracted devices (branch allay,
+  ``signoff run signoff/amp_lin.toml --only drc,lvs,pex,lock``). A spare OUTN wire balances the output wiring to
+  7.71 and 7.28 fF; without it OUTP carried 2.8 fF more, about 9 trim steps of offset. The linearity bench now
+  reads the auxiliary margin from the tail node and two kit probe devices of the auxiliary pair's size, because
+  extraction renames and splits the pair; on the schematic it reads the same -129.3 mV as the device vectors.
+- **Failed:** with the extracted amp_lin in the main configuration, the steps bench gives D1, D2 and D3 at 292, 307
+  and 313 mV at tt, 7.2 % apart (``signoff sim signoff/decisionpipe.toml steps --corner tt`` with the merge), and
+  the gain codes climb to 223, 241 and 168 at tt, ss_cold and ff_hot (linearity bench on the extracted cell).
+  Stage one's deviation rose from 0.63 to 1.89 mV at tt, and is 3.48 and 2.67 mV at ss_cold and ff_hot.
+- **Cause:** the drawn wiring adds about 8 fF on each output (2 fF was estimated) and 8 fF on each level-shift
+  gate, which CS(2) sees through the switches. CS(2) carries both (amplifier one's outputs and amplifier two's
+  inputs), CS(3) only the outputs of amplifier two, and res_dac's replica neither. The gate wiring also divides
+  the level shift, by a hand estimate from about 0.46 V to 0.34 V.
+- **Still open:** the merge waits for res_dac1 to be drawn too; then the units, res_dac1's make-up gate and
+  res_dac's replica must be retuned to the drawn loads, the amplifiers' gain at mid code brought back near 2, and
+  the shift capacitors placed nearer the pair row.
+
 Attempts on rows still missed
 -----------------------------
 
