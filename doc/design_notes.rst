@@ -399,6 +399,23 @@ amp_lin drawn, not yet merged
   res_dac's replica must be retuned to the drawn loads, the amplifiers' gain at mid code brought back near 2, and
   the shift capacitors placed nearer the pair row.
 
+res_dac1 drawn, not yet merged
+------------------------------
+
+- **Done:** res_dac1 is redrawn at its present schematic, DRC and LVS clean, 6544 um2, 111 transistors and 19
+  cap_cmim extracted (branch rdlay, ``signoff run signoff/res_dac1.toml --only drc,lvs``). The twelve units sit
+  in a 4 by 3 common-centroid array between dummy rows, with mirrored top-plate wiring (19.0 and 17.3 fF).
+- **Failed:** with 3.45 um units D1 came out 7.1 % low, and with 3.83 um units it matches D2 at tt (311.7 against
+  312.8 mV) but is 144 mV at ss_cold (``signoff sim signoff/decisionpipe.toml steps --corner C`` with res_dac1
+  keyed). The residue bench gives 5.5 % for stage one at tt, its gain trim at code 255
+  (``signoff sim signoff/res_dac1.toml residue --corner tt``).
+- **Cause:** the drawn wiring puts 25 fF on EN, 33 fF on ENB and PRE and 23 to 38 fF on each bottom plate, where
+  the schematic had about 2 fF or none. At ss_cold EN reaches 0.6 V only 0.4 ns after the edge and the bottom
+  plates reach 0.35 to 0.39 V of 0.8 V when the step is read. Larger units restore the step at tt but lower the
+  stage's gain.
+- **Still open:** draw each half's gates and drivers as one column beside its units, or size the enable latch and
+  plate drivers for the drawn loads, then retune with the units near 3.45 um.
+
 Attempts on rows still missed
 -----------------------------
 
