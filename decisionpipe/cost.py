@@ -4,10 +4,11 @@
 
 Deck benches are run by signoff's own ngspice and leave no such file, so they are listed as not counted.
 """
+import re
 import sys
 from pathlib import Path
 
-CHARACTERISATION = ("tamp_sweep", "stage", "comparator_trim")
+CHARACTERISATION = re.compile(r"tamp_sweep$|stage\d_(probe|first|second|third)$|comparator_trim_")
 
 
 def runs(folder):
@@ -18,7 +19,7 @@ def runs(folder):
             yield run.parent.name, run.name, None, None, 0
             continue
         seconds = {path.stem: float(path.read_text()) for path in files}
-        characterise = sum(value for name, value in seconds.items() if name.startswith(CHARACTERISATION))
+        characterise = sum(value for name, value in seconds.items() if CHARACTERISATION.match(name))
         yield run.parent.name, run.name, characterise, sum(seconds.values()) - characterise, len(files)
 
 
