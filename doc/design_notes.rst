@@ -378,6 +378,29 @@ Device voltages
 - **Moved:** the test step fell 0.45 % at tt, and the test common-mode shift at ss_cold rose from 2.6 to 4.9 mV
   (``signoff sim signoff/decisionpipe.toml steps --corner C``).
 
+Trim search diverging at ss_cold
+--------------------------------
+
+- **Failed:** in the CI run of commit 7fe7cb3 the three-round search put stage three at gain code 0 at ss_cold,
+  where its gain is 1.46: residue_gain read 26.8 % there (0.26 % at tt, 3.47 % at ff_hot). Its checks had given
+  2.110 at code 176 and 2.058 at code 170, 0.02 V apart in input common mode.
+- **Cause:** the last secant ran through two codes only six apart, after each had been moved to the new common
+  mode with a gain slope extrapolated from probes at 0.75 and 0.81 V. The corrected gains came out nearly equal,
+  so the slope was near zero and the target lay far beyond both codes, at the end of the trim.
+- **Still open:** the secant must be kept to a positive slope near the proportional one, and the step it takes
+  bounded, or the search must trim each stage at the common mode that the trimmed stage before it gives.
+
+Whole converter frozen at ss_cold
+---------------------------------
+
+- **Failed:** the ramp at ss_cold missed 58 codes and stepped back once (CI run of commit 7fe7cb3). Its codes held
+  for 15 to 17 samples at a time (10, 21, 53, 42), so the decisions changed only now and then.
+- **Cause, in part:** the same search left stage three at gain code 0, and on the extracted comparator the output
+  latch keeps its decision for inputs up to 20 mV from the threshold at ss_cold. The stage fixtures run on bench
+  clocks placed as clkgen gives them at tt, so the residue bench cannot show what the real clocks and the longer
+  Tamp (up to 1.5 ns at the codes in use) do at ss_cold. Not yet separated.
+- **Still open:** listed under ramp_missing_codes and ramp_monotonic.
+
 amp_lin drawn, not yet merged
 -----------------------------
 
@@ -434,8 +457,10 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   one settles to 0.23 %, but each round moves the common mode of the next stage, whose output common mode moves
   up to 2.2 times its input's at ff_hot, and whose gain moves 4 to 14 % per 0.1 V. The probes sit at 0.95 and
   1.04 V there while the chain puts stages two to five between 0.82 and 0.98 V, so the gain slope is extrapolated.
-  Attempt 3 must lower the amplifiers' common-mode gain (the architecture's 0.7) or trim each stage at the common
-  mode that the trimmed stage before it really gives, as the calibration engine will.
+  In the CI run of commit 7fe7cb3: 0.26 % at tt, 26.8 % at ss_cold (stage three driven to code 0, see "Trim
+  search diverging at ss_cold") and 3.47 % at ff_hot. Attempt 3 must bound the search's secant and lower the
+  amplifiers' common-mode gain (the architecture's 0.7), or trim each stage at the common mode that the trimmed
+  stage before it really gives, as the calibration engine will.
 - **amp_linearity.** Attempt 1: amp_lin reworked for a 0.40 V drop and residue DACs without memory. Result:
   9.43 mV at ss_cold (stage one at the end of its gain trim, gain 1.94), 3.01 mV at tt and 1.04 mV at ff_hot
   (the clean-clone CI run of commit 41ffdd4). Attempt 2: tracking tamp and 2 um level-shift switches. Met:
@@ -446,4 +471,6 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   DAC rework. Result: no missing code at tt, 6 at ss_cold and 1 at ff_hot, and no backward step at any corner
   (the clean-clone CI run of commit 41ffdd4). Before the rework the ramp missed 2 codes at tt
   (``signoff sim signoff/decisionpipe.toml ramp --corner tt`` at commit fb5fc3e). The extremes miss because the
-  gain trim cannot reach 2 there.
+  gain trim cannot reach 2 there. Attempt 2: tracking tamp, DAC steps retuned, three-round search. Result: none at
+  tt, 58 at ss_cold and 1 at ff_hot, and one backward step at ss_cold (CI run of commit 7fe7cb3), see "Whole
+  converter frozen at ss_cold".

@@ -20,27 +20,29 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 
 ## Results
 
-The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 41ffdd4, one for each configuration.
-Each status says whether the figure comes from the schematic or from an extracted layout: the comparator is drawn
-and extracted, every other cell is schematic. Rows that miss stand in signoff/pending with their reasons. That run
-ended SIGNOFF FAIL on one pending row under which nothing failed (ramp_monotonic, met at every corner), which has
-since been removed; signoff/comparator.toml ended SIGNOFF PASS.
+The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 7fe7cb3, one for each configuration.
+Each status says whether the figure comes from the schematic or from an extracted layout: the comparator and the
+sampler are drawn and extracted, every other cell is schematic. Rows that miss stand in signoff/pending with their
+reasons. That run ended SIGNOFF PASS for signoff/comparator.toml and SIGNOFF FAIL for the other two on two rows
+that were not yet listed as open: ramp_monotonic (one backward step at ss_cold) and the sampler configuration's
+sndr_tt, which is met (32.63 dB) but stands on the schematics of the cells not yet drawn. Both rows were added to
+signoff/pending after that run, with nothing else changed that a simulation reads.
 
 signoff/decisionpipe.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 6 | codes | ss_cold | 0 | 6 | missed on the schematic |
-| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 34.562 | dB | tt | 34.562 | 34.562 | met on the schematic |
-| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.122 | mW | tt | 2.122 | 2.122 | met on the schematic |
-| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 9.4286 | mV | ss_cold | 1.0397 | 9.4286 | missed on the schematic |
-| Reported: the same bench with the auxiliary pair off | no limit | 8.1085 | mV | tt | 6.3307 | 12.014 | measured on the schematic (stretch) |
-| Comparator offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.2305 | mV | ff_hot sample 8 | 0.019531 | 1.2305 | met |
-| Reported: comparator offset magnitude before trim, fixed mismatch seeds | no limit | 5.332 | mV | tt sample 1 | 2.6367 | 24.551 | measured (stretch) |
-| Offset trim bank: the smaller of its two reaches | at least 30 | 30.195 | mV | ss_cold sample 4 | 30.195 | 55.117 | met |
-| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 5.9664 | % | ff_hot | 2.1841 | 5.9664 | missed on the schematic |
-| Largest step of any amplifier's gain trim | at most 0.5 | 0.495 | % | ff_hot | 0.3885 | 0.495 | met on the schematic |
+| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 58 | codes | ss_cold | 0 | 58 | missed on the schematic |
+| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 1 | steps | ss_cold | 0 | 1 | missed on the schematic |
+| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.322 | dB | tt | 33.322 | 33.322 | met on the schematic |
+| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.2163 | mW | tt | 2.2163 | 2.2163 | met on the schematic |
+| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 3.214 | mV | ss_cold | 0.713 | 3.214 | met on the schematic |
+| Reported: the same bench with the auxiliary pair off | no limit | 8.3752 | mV | tt | 6.766 | 13.532 | measured on the schematic (stretch) |
+| Comparator offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.4258 | mV | tt sample 4 | 0.019531 | 1.4258 | met |
+| Reported: comparator offset magnitude before trim, fixed mismatch seeds | no limit | 1.4648 | mV | tt sample 1 | 0.41016 | 22.09 | measured (stretch) |
+| Offset trim bank: the smaller of its two reaches | at least 30 | 39.141 | mV | ss_cold sample 4 | 39.141 | 71.523 | met |
+| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 26.83 | % | ss_cold | 0.2649 | 26.83 | missed on the schematic |
+| Largest step of any amplifier's gain trim | at most 0.5 | 0.3111 | % | ff_hot | 0.2624 | 0.3111 | met on the schematic |
 | Model with block figures of that corner and seed, input near fs/2, after calibration: SNDR | at least 32 |  | dB |  |  |  | not measured |
 | Stretch: model SNDR | at least 34 |  | dB |  |  |  | not measured (stretch) |
 | Stretch: model SFDR | at least 42 |  | dB |  |  |  | not measured (stretch) |
@@ -51,12 +53,19 @@ signoff/decisionpipe.toml:
 | Calibration engine, worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Calibration engine, worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | align on kit flip-flops and align as logic, each against the code of the decisions fed to it, 24 random samples | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
+| Reported: the comparator output latch's deadband, inputs near the threshold after a decision the other way, at every corner | no limit | 0.23438 | mV | tt | 0.078125 | 20 | measured (stretch) |
 
 signoff/comparator.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Extracted comparator: offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.2305 | mV | ff_hot sample 8 | 0.019531 | 1.2305 | met |
+| Extracted comparator: offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.4258 | mV | tt sample 4 | 0.019531 | 1.4258 | met |
+
+signoff/sampler.toml:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 32.63 | dB | tt | 32.63 | 32.63 | met on the schematic |
 
 ## Use
 
