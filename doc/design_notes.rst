@@ -474,3 +474,6 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   gain trim cannot reach 2 there. Attempt 2: tracking tamp, DAC steps retuned, three-round search. Result: none at
   tt, 58 at ss_cold and 1 at ff_hot, and one backward step at ss_cold (CI run of commit 7fe7cb3), see "Whole
   converter frozen at ss_cold".
+- **ramp_monotonic.** Attempt 1: the circuit of attempt 2 above. Result: one backward step at ss_cold, none at tt
+  and ff_hot (CI run of commit 7fe7cb3), in the frozen ss_cold ramp. The runs before it had no backward step at
+  any corner.
