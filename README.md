@@ -106,24 +106,29 @@ real-number model will replace this search.
 
 ## Simulation cost
 
-Measured with /usr/bin/time (user and system time of signoff and every simulator it started) on single-bench runs,
-`signoff sim signoff/decisionpipe.toml BENCH --corner C` at commit 3bc018c, one corner each, on a machine loaded
-with 15 to 25 simulator processes on its 8 cores, which inflates the CPU time of each against a quiet machine. The
-ramp was not timed alone on the present circuit.
+CPU time of each bench run in the clean-clone `.ci/run` of commit 7fe7cb3 on 8 cores, which other simulations
+shared for its first 50 minutes, so each figure is inflated against a quiet machine. Command benches are counted
+from the CPU seconds that every ngspice run leaves beside its log (`python3 -m decisionpipe.cost
+build/signoff/decisionpipe`, which splits off the characterisation). Deck benches are run by signoff's own
+ngspice, so one run of each was repeated by hand from its folder under `/usr/bin/time`; the steps bench, which no
+row uses and CI therefore leaves out, was timed the same way on the schematic sampler.
 
-| Bench, one corner | CPU minutes | Wall minutes |
+| Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| sine, tt (characterisation and four 32-sample segments with align on kit flip-flops) | 82.8 | 47.4 |
-| residue, tt (characterisation and a check of every stage) | 32.9 | 32.1 |
-| linearity, ff_hot | 16.2 | 10.6 |
-| comparator, tt, 8 seeds, drawn | 32.1 | 13.8 |
-| steps, tt | 2.6 | 2.9 |
-| align, ss_cold | 2.2 | 3.1 |
+| ramp, each corner (four 64-sample segments, align as logic) | 23.1 to 23.5 | 51.5 to 61.7 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 23.1 | 39.7 |
+| sine of signoff/sampler.toml, tt (align as logic) | 23.3 | 31.7 |
+| residue, each corner (final check of every stage) | 22.3 to 23.5 | 4.9 to 5.0 |
+| linearity, each corner | 5.0 to 5.2 | 8.0 to 8.1 |
+| align, each corner | | 2.0 to 2.2 |
+| comparator, one seed at tt (extracted, 70 transistors) | | 1.1 |
+| deadband, ss_cold | | 0.5 |
+| steps, one corner | | 2.5 |
 
-The whole CI run (the clean-clone `.ci/run` of commit 41ffdd4 on 8 cores) took 96.8 minutes of wall time and 715
-CPU minutes, against an aim of 30 minutes. The ramp at three corners, the sine and the comparator, which runs in
-both configurations, are the largest items. A characterisation alone (Tamp sweep, five probes, ten checks,
-comparator trim search) costs about 15 to 20 CPU minutes, against the 4 that the plan aims at.
+The whole CI run took 82.2 minutes of wall time and 553 CPU minutes (user and system time of `.ci/run` under
+`/usr/bin/time`), against an aim of 30 minutes; the run before it (commit 41ffdd4) took 96.8 minutes and 715 CPU
+minutes. The three ramps are the largest item, then the seven characterisations (one in each command bench that
+needs trims, about 23 CPU minutes each against the 4 that the plan aims at).
 
 ## Layout of the project
 
