@@ -110,8 +110,8 @@ CPU time of each bench run in the clean-clone `.ci/run` of commit 7fe7cb3 on 8 c
 shared for its first 50 minutes, so each figure is inflated against a quiet machine. Command benches are counted
 from the CPU seconds that every ngspice run leaves beside its log (`python3 -m decisionpipe.cost
 build/signoff/decisionpipe`, which splits off the characterisation). Deck benches are run by signoff's own
-ngspice, so one run of each was repeated by hand from its folder under `/usr/bin/time`; the steps bench, which no
-row uses and CI therefore leaves out, was timed the same way on the schematic sampler.
+ngspice, so one run of each was repeated by hand from its folder under `/usr/bin/time`. The steps bench, which no
+row uses and CI therefore leaves out, was timed under `/usr/bin/time` through `signoff sim` at commit 60da27f.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
