@@ -143,15 +143,19 @@ circuit as it stands.
    * - V3
      - amp_linearity at 4.62 mV against 5 mV on the schematic.
      - margin
-     - amp_lin resized (more degeneration, tail and cascode). 3.01 mV at tt and 1.04 mV at ff_hot, but 9.43 mV at
-       ss_cold, where stage one cannot be trimmed to gain 2 (CI run of commit 41ffdd4). Still open.
+     - amp_lin resized (more degeneration, tail and cascode), tamp made to track the amplifiers so that stage one
+       reaches gain 2 at ss_cold, and the level-shift switches widened: 0.71, 3.21 and 2.02 mV at tt, ss_cold and
+       ff_hot on the schematic (CI run of commit 7fe7cb3), and 1.89, 3.48 and 2.67 mV with amp_lin drawn and
+       extracted on its branch. The 3.5 mV aim holds except on the extracted cell at ss_cold.
      - linearity bench at every corner
      - yes
    * - V4
      - Stage two's gain moves with its input common mode.
      - costs SNDR
      - Measured in the residue bench's probes: about 12 to 14 % per 0.1 V for amp_lin and 4 to 5 % for amp at tt,
-       with common-mode gains of -0.9 to -1.1. The chain trims each stage at the common mode that conversion gives
+       with common-mode gains of -0.9 to -1.1, and at ff_hot an output common mode that moves 2.2 times the input's
+       in stage two, so the stages' common modes alternate down the chain and the interim search misses its targets
+       there (residue_gain 3.47 % at ff_hot). The chain trims each stage at the common mode that conversion gives
        on average, but the signal-dependent part is not removed. Still open.
      - residue bench, gain_common_slope_k_pct
      - yes, tt; still open
@@ -206,8 +210,9 @@ circuit as it stands.
      - A characterisation with five stage fixtures of about 350 transistors costs about 15 CPU minutes.
      - CI time
      - Fixtures of one stage and its neighbours on bench clocks, 12 held inputs a probe and 8 a check, at reltol
-       1e-3. One probe or check costs 1 to 1.5 CPU minutes on a loaded machine, and a whole characterisation
-       (Tamp sweep, five probes, ten checks, comparator search) about 15 CPU minutes, over the 4 asked.
+       1e-3. One probe or check costs 1 to 1.5 CPU minutes on a loaded machine, within the 4 asked, and a whole
+       characterisation (Tamp sweep, five probes, fifteen checks in three rounds, comparator search) about 23 CPU
+       minutes in the CI run of commit 7fe7cb3.
      - README CPU table
      - yes
    * - W4
