@@ -145,8 +145,8 @@ def characterise(context, workers=bench.WORKERS):
     times, *figures = ngspice.parallel(jobs, workers)
     plan = chain(context, figures, times)
     earlier = None
-    # Gain is concave in the integration time and the common modes move down the chain, so the secant through the
-    # last two checked codes needs three rounds to settle at the fast corner.
+    # Gain is concave in the integration time and the common modes move down the chain, so a third round brings
+    # stage one within 0.3 % at ff_hot; the later stages still move with the common modes before them.
     for name in ROUNDS:
         checks = check(context, plan, workers, name)
         plan, earlier = refine(context, plan, checks, figures, times, earlier), (plan, checks)
