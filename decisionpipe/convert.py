@@ -9,6 +9,8 @@ LATENCY = 3
 # The output register takes a sample on the rising edge of PA three cycles after sampling; read it 1.8 ns later.
 READ_DELAY = LATENCY * PERIOD + 1.8e-9
 SEGMENT = 32
+# Records of many samples run in longer segments, which repeat the warm-up and the latency less often
+RECORD_SEGMENT = 64
 
 
 def output_time(n):

@@ -24,7 +24,8 @@ def main():
     context = bench.Context.from_environment()
     plan, _, _ = characterise.characterise(context)
     # align runs as logic here; its transistors are in the sine bench and in align's own bench at every corner.
-    codes, _ = convert.run(context, "ramp", sources, SAMPLES, plan.trims, logic=True, length=64)
+    codes, _ = convert.run(context, "ramp", sources, SAMPLES, plan.trims, logic=True,
+                           length=convert.RECORD_SEGMENT)
     np.savetxt(context.folder / "ramp_codes.txt", codes, fmt="%d")
     result = measure.ramp(codes, 6)
     print(f"missing_codes = {result.missing_codes}")

@@ -28,7 +28,7 @@ def main():
     trims = plan.trims
     bin_ = measure.coherent_bin(SAMPLES, 1 / bench.PERIOD, NEAR / bench.PERIOD)
     codes, power = convert.run(context, "sine", lambda delay: sources(bin_, delay), SAMPLES, trims, logic=logic,
-                               length=64)
+                               length=convert.RECORD_SEGMENT)
     np.savetxt(context.folder / "sine_codes.txt", codes, fmt="%d")
     result = measure.spectrum(codes, signal_bin=bin_)
     print(f"sndr_db = {result.sndr_db:.3f}")
