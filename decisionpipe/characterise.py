@@ -19,6 +19,7 @@ SPREAD = 0.06
 DROP = 0.32
 CHECK_LEVELS = [0.27, -0.21, 0.09, -0.29, 0.17, -0.05, 0.31, -0.13]
 ROUNDS = ("first", "second", "third")
+SECANT_SPREAD = 2.0
 
 
 @dataclasses.dataclass
@@ -200,11 +201,16 @@ def check(context, plan, workers=bench.WORKERS, name="check"):
     return ngspice.parallel([lambda k=k: one(k) for k in range(1, STAGES + 1)], workers)
 
 
+def within(slope, proportional, spread=SECANT_SPREAD):
+    """Whether a secant slope has the sign of the proportional one and lies within a factor `spread` of it."""
+    return proportional != 0 and 1 / spread <= slope / proportional <= spread
+
+
 def refine(context, plan, checks, figures, times, earlier=None):
     """Codes corrected from the checked stages, each stage moved to the common mode that the corrected stage before
     it gives, with the probes' slopes against common mode. A gain is taken as proportional to the integration time
-    from its checked code or, given an earlier plan and its checks, on the line through both checked codes, and so
-    is the output common mode."""
+    from its checked code or, given an earlier plan and its checks, on the line through both checked codes where
+    that line's slope lies near the proportional one, and so is the output common mode."""
     steps = [item.step for item in checks]
     spans = [steps[0]] + steps[:-1]
     targets = [2 * steps[k] / spans[k] for k in range(STAGES)]
@@ -224,10 +230,16 @@ def refine(context, plan, checks, figures, times, earlier=None):
         if earlier is not None and earlier[0].trims.gain[k] != old:
             before, seen = earlier[0].trims.gain[k], earlier[1][k]
             at_before = seen.gain + (common - earlier[0].commons[k]) * gain_slope * times[before]
-            predict = gain + (times - times[old]) * (gain - at_before) / (times[old] - times[before])
+            secant = (gain - at_before) / (times[old] - times[before])
+            # Two close codes moved to a new common mode can give a secant of any size, which sent a stage to the
+            # end of its trim, so it is taken only near the proportional slope.
+            if within(secant, gain / times[old]):
+                predict = gain + (times - times[old]) * secant
             # The drop grows faster than the integration time at a fast corner, so it follows both checked codes
             output_before = seen.output_common + (common - earlier[0].commons[k]) * common_slope
-            outputs = output + (times - times[old]) * (output - output_before) / (times[old] - times[before])
+            drop = (output - output_before) / (times[old] - times[before])
+            if within(drop, -(context.vdd - output) / times[old]):
+                outputs = output + (times - times[old]) * drop
         code = int(np.argmin(np.abs(predict - target)))
         at_old = times[old] / times[TG_PROBE]
         per_code = item.offset_per_code * at_old
