@@ -18,7 +18,12 @@ SPREAD = 0.06
 # Expected stage input common mode below VDD, from the amplifiers' common-mode drop.
 DROP = 0.32
 CHECK_LEVELS = [0.27, -0.21, 0.09, -0.29, 0.17, -0.05, 0.31, -0.13]
-ROUNDS = ("first", "second", "third")
+CHECKS = 3
+# Every stage aims at gain 2, and the residue DACs are made equal, so that one DAC step weighs the same in every
+# stage.
+TARGET = 2.0
+# About two steps of the offset trim
+OFFSET_BOUND = 1e-3
 SECANT_SPREAD = 2.0
 
 
@@ -89,45 +94,20 @@ def tamp_sweep(context, name="tamp_sweep"):
 
 @dataclasses.dataclass
 class Plan:
-    """Trim codes with the input common mode and the predicted figures of every stage."""
+    """Trim codes with the input common mode and the checked figures of every stage."""
 
     trims: bench.Trims
     commons: list
-    gains: list
-    targets: list
-    steps: list
+    checks: list
+
+    @property
+    def steps(self):
+        return [item.step for item in self.checks]
 
 
 def best_line_gain(gain, cubic, span):
     """Slope of the best line through G v + c v^3 over inputs spread evenly on +-span."""
     return gain + 0.6 * cubic * span ** 2
-
-
-def chain(context, figures, times):
-    """Codes from stage one up: each stage at the common mode that the trimmed stage before it gives. The full
-    scale is set by stage one's DAC step, and each stage aims at the best-line gain 2 Dk / Dk-1 over its own input
-    range. Gain and common-mode drop are taken as proportional to the
-    integration time."""
-    steps = [item.step for item in figures]
-    spans = [steps[0]] + steps[:-1]
-    targets = [2 * steps[k] / spans[k] for k in range(STAGES)]
-    common = bench.level("vcm_in")
-    gains, offsets, commons, predicted = [], [], [], []
-    for item, target, span in zip(figures, targets, spans):
-        gain, offset, output = item.at(common)
-        gain = best_line_gain(gain, item.cubic, span)
-        scale = times / times[TG_PROBE]
-        # A target beyond the trim's reach leaves the code at its end, and the checks report the gain it gives.
-        code = int(np.argmin(np.abs(gain * scale - target)))
-        trim = int(np.clip(round(TA_PROBE[0] - offset / item.offset_per_code), 0, 63))
-        commons.append(common)
-        gains.append(code)
-        offsets.append(trim)
-        predicted.append(float(gain * scale[code]))
-        common = context.vdd - (context.vdd - output) * scale[code]
-    commons.append(common)
-    trims = bench.Trims(gain=gains, offset=offsets)
-    return Plan(trims, commons, predicted, targets, steps)
 
 
 def expected_commons(context):
@@ -137,20 +117,75 @@ def expected_commons(context):
     return [(first - SPREAD, first)] + [(upper - SPREAD, upper + SPREAD / 2)] * (STAGES - 1)
 
 
+def first_codes(item, common, span, times):
+    """Gain and offset codes from a stage's probes, interpolated to its input common mode, with the gain
+    proportional to the integration time."""
+    gain, offset, _ = item.at(common)
+    gain = best_line_gain(gain, item.cubic, span) * times / times[TG_PROBE]
+    # A target beyond the trim's reach leaves the code at its end, and the check reports the gain it gives.
+    code = int(np.argmin(np.abs(gain - TARGET)))
+    trim = int(np.clip(round(TA_PROBE[0] - offset / item.offset_per_code), 0, 63))
+    return code, trim
+
+
+def next_codes(item, history, times):
+    """Codes corrected from the checks of one stage at one common mode, the latest last. The gain is taken as
+    proportional to the integration time from the latest checked code, or on the line through the last two codes
+    where that line's slope lies near the proportional one."""
+    (code, trim, found) = history[-1]
+    predict = found.gain * times / times[code]
+    per_code = item.offset_per_code * times[code] / times[TG_PROBE]
+    if len(history) > 1:
+        before, trim_before, seen = history[-2]
+        if before != code:
+            secant = (found.gain - seen.gain) / (times[code] - times[before])
+            # Two close codes can give a secant of any size, which would send the stage to the end of its trim.
+            if within(secant, found.gain / times[code]):
+                predict = found.gain + (times - times[code]) * secant
+        if trim_before != trim:
+            # The bank's bits are not exactly binary, so the slope between the two checked codes serves better.
+            seen_offset = seen.offset * times[code] / times[before]
+            slope = (found.offset - seen_offset) / (trim - trim_before)
+            per_code = slope if slope * item.offset_per_code > 0 else per_code
+    return (int(np.argmin(np.abs(predict - TARGET))),
+            int(np.clip(round(trim - found.offset / per_code), 0, 63)))
+
+
+def trim_stage(context, k, item, common, span, times):
+    """Stage k checked at the common mode that the trimmed stage before it gives, and corrected until its codes
+    settle or CHECKS runs are spent. Of the checks whose offset lies within OFFSET_BOUND, the one with the gain
+    nearest the target is kept."""
+    code, trim = first_codes(item, common, span, times)
+    history = []
+    for attempt in range(CHECKS):
+        found = check_one(context, k, code, trim, common, span, f"check{attempt + 1}")
+        history.append((code, trim, found))
+        code, trim = next_codes(item, history, times)
+        if any((code, trim) == (old, old_trim) for old, old_trim, _ in history):
+            break
+    return min(history, key=lambda entry: (abs(entry[2].offset) > OFFSET_BOUND, abs(entry[2].gain / TARGET - 1)))
+
+
 def characterise(context, workers=bench.WORKERS):
-    """Every stage probed side by side and Tamp swept; codes chained from stage one up, checked in the fixtures
-    and corrected once a round; then the comparators trimmed at the common modes that the chain gives."""
+    """Every stage probed side by side and Tamp swept; then stage by stage from stage one up, each checked and
+    corrected at the common mode that the trimmed stage before it gives; then the comparators trimmed at the
+    common modes of the chain."""
     jobs = [lambda: tamp_sweep(context)]
     jobs += [lambda k=k, commons=commons: probe(context, k, commons)
              for k, commons in enumerate(expected_commons(context), 1)]
     times, *figures = ngspice.parallel(jobs, workers)
-    plan = chain(context, figures, times)
-    earlier = None
-    # Gain is concave in the integration time and the common modes move down the chain, so a third round brings
-    # stage one within 0.3 % at ff_hot; the later stages still move with the common modes before them.
-    for name in ROUNDS:
-        checks = check(context, plan, workers, name)
-        plan, earlier = refine(context, plan, checks, figures, times, earlier), (plan, checks)
+    common = bench.level("vcm_in")
+    span = figures[0].step
+    gains, offsets, commons, checks = [], [], [], []
+    for k, item in enumerate(figures, 1):
+        code, trim, found = trim_stage(context, k, item, common, span, times)
+        gains.append(code)
+        offsets.append(trim)
+        commons.append(common)
+        checks.append(found)
+        common, span = found.output_common, found.step
+    commons.append(common)
+    plan = Plan(bench.Trims(gain=gains, offset=offsets), commons, checks)
     plan.trims = comparator.search(context, plan.trims, plan.commons)
     write_parameters(context, figures, times, plan)
     return plan, figures, times
@@ -186,74 +221,15 @@ class Check:
     output_common: float
 
 
-def check(context, plan, workers=bench.WORKERS, name="check"):
-    """Every stage in its fixture at the codes and input common mode of the plan."""
-    spans = [plan.steps[0]] + plan.steps[:-1]
-
-    def one(k):
-        levels = [level * spans[k - 1] / FULL_SCALE for level in CHECK_LEVELS]
-        record = stage.run(context, f"stage{k}_{name}", k, levels, plan.commons[k - 1], tg=plan.trims.gain[k - 1],
-                           ta=plan.trims.offset[k - 1])
-        gain, offset, cubic, step = fit(record, [0] * len(levels))
-        return Check(best_line_gain(gain[0], cubic, spans[k - 1]), float(offset[0]), float(step),
-                     float(np.mean(record.output_common)))
-
-    return ngspice.parallel([lambda k=k: one(k) for k in range(1, STAGES + 1)], workers)
+def check_one(context, k, code, trim, common, span, name):
+    """Stage k in its fixture at its trimmed codes, on levels spread over its input range +-span."""
+    levels = [level * span / FULL_SCALE for level in CHECK_LEVELS]
+    record = stage.run(context, f"stage{k}_{name}", k, levels, common, tg=code, ta=trim)
+    gain, offset, cubic, step = fit(record, [0] * len(levels))
+    return Check(best_line_gain(gain[0], cubic, span), float(offset[0]), float(step),
+                 float(np.mean(record.output_common)))
 
 
 def within(slope, proportional, spread=SECANT_SPREAD):
     """Whether a secant slope has the sign of the proportional one and lies within a factor `spread` of it."""
     return proportional != 0 and 1 / spread <= slope / proportional <= spread
-
-
-def refine(context, plan, checks, figures, times, earlier=None):
-    """Codes corrected from the checked stages, each stage moved to the common mode that the corrected stage before
-    it gives, with the probes' slopes against common mode. A gain is taken as proportional to the integration time
-    from its checked code or, given an earlier plan and its checks, on the line through both checked codes where
-    that line's slope lies near the proportional one, and so is the output common mode."""
-    steps = [item.step for item in checks]
-    spans = [steps[0]] + steps[:-1]
-    targets = [2 * steps[k] / spans[k] for k in range(STAGES)]
-    common = bench.level("vcm_in")
-    gains, offsets, commons, predicted = [], [], [], []
-    for k, (item, found, target) in enumerate(zip(figures, checks, targets)):
-        old = plan.trims.gain[k]
-        low, high = item.commons
-        gain_slope = (item.gain[1] - item.gain[0]) / (high - low) / times[TG_PROBE]
-        shift = common - plan.commons[k]
-        gain = found.gain + shift * gain_slope * times[old]
-        common_slope = (item.output_common[1] - item.output_common[0]) / (high - low)
-        output = found.output_common + shift * common_slope
-        predict = gain * times / times[old]
-        # Output common mode against the code, with the drop proportional to the integration time
-        outputs = context.vdd - (context.vdd - output) * times / times[old]
-        if earlier is not None and earlier[0].trims.gain[k] != old:
-            before, seen = earlier[0].trims.gain[k], earlier[1][k]
-            at_before = seen.gain + (common - earlier[0].commons[k]) * gain_slope * times[before]
-            secant = (gain - at_before) / (times[old] - times[before])
-            # Two close codes moved to a new common mode can give a secant of any size, which sent a stage to the
-            # end of its trim, so it is taken only near the proportional slope.
-            if within(secant, gain / times[old]):
-                predict = gain + (times - times[old]) * secant
-            # The drop grows faster than the integration time at a fast corner, so it follows both checked codes
-            output_before = seen.output_common + (common - earlier[0].commons[k]) * common_slope
-            drop = (output - output_before) / (times[old] - times[before])
-            if within(drop, -(context.vdd - output) / times[old]):
-                outputs = output + (times - times[old]) * drop
-        code = int(np.argmin(np.abs(predict - target)))
-        at_old = times[old] / times[TG_PROBE]
-        per_code = item.offset_per_code * at_old
-        if earlier is not None and earlier[0].trims.offset[k] != plan.trims.offset[k]:
-            # The bank's bits are not exactly binary, so the slope between the two checked codes serves better.
-            before = earlier[0].trims.offset[k]
-            seen_offset = earlier[1][k].offset * times[old] / times[earlier[0].trims.gain[k]]
-            slope = (found.offset - seen_offset) / (plan.trims.offset[k] - before)
-            per_code = slope if slope * item.offset_per_code > 0 else per_code
-        trim = int(np.clip(round(plan.trims.offset[k] - found.offset / per_code), 0, 63))
-        commons.append(common)
-        gains.append(code)
-        offsets.append(trim)
-        predicted.append(float(predict[code]))
-        common = float(outputs[code])
-    commons.append(common)
-    return Plan(dataclasses.replace(plan.trims, gain=gains, offset=offsets), commons, predicted, targets, steps)

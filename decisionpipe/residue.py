@@ -6,7 +6,7 @@ from . import bench, characterise
 def main():
     context = bench.Context.from_environment()
     plan, figures, times = characterise.characterise(context)
-    checks = characterise.check(context, plan)
+    checks = plan.checks
     for k, item in enumerate(figures, 1):
         (low, high), (gain_low, gain_high) = item.commons, item.gain
         print(f"gain_common_slope_{k}_pct = {(gain_high / gain_low - 1) * 100 * 0.1 / (high - low):.3f}")

@@ -35,8 +35,8 @@ def main():
     print(f"sfdr_db = {result.sfdr_db:.3f}")
     if not logic:
         print(f"power_mw = {power * 1e3:.4f}")
-    for k, gain in enumerate(plan.gains, 1):
-        print(f"predicted_gain_{k} = {gain:.5f}")
+    for k, item in enumerate(plan.checks, 1):
+        print(f"checked_gain_{k} = {item.gain:.5f}")
 
 
 if __name__ == "__main__":

@@ -67,32 +67,39 @@ def test_staircase_holds_each_level_around_its_common_mode(tmp_path):
     assert np.all(np.diff(rows[:, 0]) >= 0)
 
 
-# REFINE
-def refine_case(second_gain):
-    """Five stages on a linear Tamp, each checked at codes 170 and 176 with the gains 2.058 and `second_gain` at
-    common modes 0.02 V apart, as stage three was at ss_cold."""
-    times = np.linspace(0.96e-9, 1.56e-9, 256)
-    figure = characterise.StageFigures(commons=(0.75, 0.81), gain=(1.836, 1.970), offset=(0.0, 0.0),
-                                       output_common=(0.94, 0.874), output_common_square=0.0, cubic=0.0,
-                                       step=0.32, offset_per_code=-1e-4)
-    trims = lambda code: bench.Trims(gain=[code] * 5, offset=[24] * 5)
-    earlier = characterise.Plan(trims(176), [0.9, 0.856, 0.856, 0.856, 0.856, 0.856], [2.0] * 5, [2.0] * 5,
-                                [0.32] * 5)
-    plan = characterise.Plan(trims(170), [0.9, 0.838, 0.838, 0.838, 0.838, 0.838], [2.0] * 5, [2.0] * 5,
-                             [0.32] * 5)
-    seen = [characterise.Check(second_gain, 0.0, 0.32, 0.79)] * 5
-    found = [characterise.Check(2.058, 0.0, 0.32, 0.81)] * 5
-    context = bench.Context(None, None, None, "ss_cold", 1.08)
-    return characterise.refine(context, plan, found, [figure] * 5, times, (earlier, seen))
+# CORRECTION
+TIMES = np.linspace(0.96e-9, 1.56e-9, 256)
+FIGURE = characterise.StageFigures(commons=(0.75, 0.81), gain=(1.836, 1.970), offset=(0.0, 0.0),
+                                   output_common=(0.94, 0.874), output_common_square=0.0, cubic=0.0, step=0.32,
+                                   offset_per_code=-1e-4)
 
 
-def test_refine_moves_on_a_sound_secant():
-    codes = refine_case(2.15).trims.gain
-    assert all(100 < code < 170 for code in codes)
+def checked(*entries):
+    """(gain code, offset code, gain, offset) of each check, the latest last."""
+    return [(code, trim, characterise.Check(gain, offset, 0.32, 0.85)) for code, trim, gain, offset in entries]
 
 
-def test_refine_ignores_a_flat_secant():
-    # Moved to the new common modes, both checks come out nearly equal: the secant is nearly flat, and followed it
-    # sends stages two and four to the end of the trim.
-    codes = refine_case(2.10).trims.gain
-    assert all(100 < code < 230 for code in codes)
+def test_next_codes_takes_the_gain_as_proportional_to_tamp_after_one_check():
+    code, trim = characterise.next_codes(FIGURE, checked((170, 24, 2.058, 0.0)), TIMES)
+    assert code == int(np.argmin(np.abs(2.058 * TIMES / TIMES[170] - 2.0)))
+    assert trim == 24
+
+
+def test_next_codes_follows_a_sound_secant():
+    history = checked((176, 24, 2.09, 0.0), (170, 24, 2.058, 0.0))
+    code, _ = characterise.next_codes(FIGURE, history, TIMES)
+    secant = (2.058 - 2.09) / (TIMES[170] - TIMES[176])
+    assert code == int(np.argmin(np.abs(2.058 + (TIMES - TIMES[170]) * secant - 2.0)))
+
+
+def test_next_codes_ignores_a_flat_secant():
+    # Two close codes with nearly equal gains give a nearly flat secant, which followed sends the stage to the end
+    # of its trim.
+    history = checked((176, 24, 2.0585, 0.0), (170, 24, 2.058, 0.0))
+    code, _ = characterise.next_codes(FIGURE, history, TIMES)
+    assert 100 < code < 170
+
+
+def test_next_codes_moves_the_offset_trim_against_the_offset():
+    _, trim = characterise.next_codes(FIGURE, checked((128, 24, 2.0, 1e-3)), TIMES)
+    assert trim == 24 + 10
