@@ -4,11 +4,13 @@
 .param tswitch=30n tstop=60n
 .include stage_sources.spice
 
-* Against reltol=1e-4 the residues of stage one moved by 0.3 mV at most, at half the cost.
+* Against reltol=1e-4 the residues of stage one moved by 0.3 mV at most, at half the cost, with trtol at 1, where
+* the XSPICE staircase source holds it. At trtol 20 they moved by up to 10 mV, so xtrtol is set to 1 below.
 .option reltol=1e-3
 
 .tran 50p {tstop}
 .control
+set xtrtol=1
 save v(xfix.hp) v(xfix.hn) v(xfix.rp) v(xfix.rn) v(dp)
 run
 wrdata stage.txt v(xfix.hp) v(xfix.hn) v(xfix.rp) v(xfix.rn) v(dp)

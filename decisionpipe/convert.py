@@ -1,3 +1,4 @@
+import re
 import subprocess
 
 import numpy as np
@@ -50,10 +51,13 @@ def segment(context, name, sources, samples, trims, logic=False, options=bench.L
     folder.mkdir(parents=True, exist_ok=True)
     parents = ("pipeline",) if logic else ("pipeline", "adc_top")
     converter = bench.converter(trims.levels(), parents[-1]) + (logic_align(folder) if logic else "")
+    # XSPICE devices hold trtol at 1 unless xtrtol is set, so the deck's own trtol is passed on to them.
+    trtol = re.search(r"trtol=(\S+)", options)
     body = bench.supplies() + sources + converter + f"""
 {options}
 .tran 50p {stop:.4e}
 .control
+set xtrtol={trtol[1] if trtol else 7}
 save {' '.join(vectors)} i(vdd) i(vrefp) i(vrefn)
 run
 meas tran supply_current avg i(vdd) from={start:.4e} to={end:.4e}
