@@ -155,6 +155,18 @@ Output latch deadband at ss_cold
   an overrange residue and a code one step off. Next steps: front gates beside the cross-coupled pair, so that the
   OUT wires are short, a latch that keeps some overdrive at 1.08 V, or a DAC edge that comes later at a slow
   corner. Listed in signoff/pending as comparator_deadband.
+- **Tried, not kept:** PMOS loads that hold the StrongARM outputs near 0.7 V while undecided, where the NMOS pair
+  has overdrive, took the time to part the outputs for 0.2 mV from 0.80 to 0.49 ns (scratch transients of the
+  extracted cell at ss_cold). Drawn with their gates on the integrating nodes (72 transistors, DRC and LVS clean,
+  ``signoff run signoff/comparator.toml`` SIGNOFF PASS, worst trimmed offset 1.50 mV), the deadband was still
+  18.98 mV at ss_cold, and the losing load conducted until the reset: 126 uW a comparator against 40 uW at tt,
+  0.76 mW for six against 0.30 mW budgeted. Gated by EDGE instead, the charge fell to 0.209 pC a period, and the
+  deadband was 19.2 mV at ss_cold and 0.39 mV at tt. The output latch is the other half of the delay: its 0.13 um
+  set NMOS, five times weaker near threshold than a 0.22 um one at ss_cold, conducts only once SP passes 0.6 V,
+  and 4.9 fF of DP to DN wiring couples the falling output into the other one. With the DAC edge placed by hand
+  after the clock at ss_cold, the drawn cell takes 1 mV at 0.8 ns and 0.2 mV at 1.0 ns, and with the loads and
+  without any OUT wiring 0.2 mV at 0.65 ns. A later DAC edge at the slow corner is therefore needed in any case;
+  see "Whole converter frozen at ss_cold".
 
 Comparator trim bank extracted finger by finger
 -----------------------------------------------
@@ -390,6 +402,29 @@ Trim search diverging at ss_cold
 - **Still open:** the secant must be kept to a positive slope near the proportional one, and the step it takes
   bounded, or the search must trim each stage at the common mode that the trimmed stage before it gives.
 
+Stage fixtures at a loose time-step tolerance
+---------------------------------------------
+
+- **Failed:** at ff_hot the stage-by-stage search saw stage three's gain move 4 % over five codes and fall back
+  (1.933 at code 92, 2.036 at 105, 1.957 at 100), where Tamp moves 0.3 % a code. The deck of the check at code 100,
+  run again by hand, gave 1.994.
+- **Cause:** signoff's configuration set xtrtol to 20 for every deck, so that align under d_cosim would not cut
+  the whole converter's trtol to 1. The stage fixtures and the linearity bench feed their staircase through an
+  XSPICE file source, so they ran at trtol 20 too, not at the trtol of 1 at which their reltol of 1e-3 had been
+  checked against 1e-4. Scratch runs of that deck (stage three, code 100, ff_hot):
+
+  =========================== ========== ============ =========
+  tolerances                   gain       residues     CPU s
+  =========================== ========== ============ =========
+  reltol 1e-3, trtol 20        1.9584     up to 10 mV  about 55
+  reltol 1e-3, trtol 7         1.9849     up to 3 mV   80
+  reltol 1e-3, trtol 1         1.9944     0.1 mV       118
+  reltol 1e-4, trtol 7         1.9944     reference    143
+  =========================== ========== ============ =========
+
+- **Fix:** the configuration no longer sets xtrtol. The whole-converter decks set it to their own trtol in their
+  control section, and the fixture and linearity decks set it to 1. A fixture run costs about twice as much.
+
 Whole converter frozen at ss_cold
 ---------------------------------
 
@@ -398,8 +433,19 @@ Whole converter frozen at ss_cold
 - **Cause, in part:** the same search left stage three at gain code 0, and on the extracted comparator the output
   latch keeps its decision for inputs up to 20 mV from the threshold at ss_cold. The stage fixtures run on bench
   clocks placed as clkgen gives them at tt, so the residue bench cannot show what the real clocks and the longer
-  Tamp (up to 1.5 ns at the codes in use) do at ss_cold. Not yet separated.
-- **Still open:** listed under ramp_missing_codes and ramp_monotonic.
+  Tamp (up to 1.5 ns at the codes in use) do at ss_cold.
+- **Failed again** with the bounded secant (stage three at code 156): 50 missing codes, 5 backward steps, the
+  codes held for about 60 samples in each segment (``signoff sim signoff/decisionpipe.toml ramp --corner ss_cold``
+  at commit 2387187, 65 CPU minutes).
+- **Cause:** the precharge of CS(2) is lost. A 60 ns scratch run of the first segment with the node voltages saved
+  shows, from the CLK edge: PB falls 0.20 ns after it, PA rises 0.51 ns after it (a non-overlap of 0.31 ns against
+  the plan's 0.1 ns), CLKA rises 0.16 ns after START, and stage two's Tamp is 1.51 ns at code 231, which its gain
+  needs at ss_cold. tamp releases PRE_B when its START falls, so CS(2) is precharged for about 0.06 ns (CLKA2
+  falls at 6.17 ns, PB at 6.23 ns). CS(2) then runs down by about 0.25 V a period, stage one's residue collapses to
+  zero after four periods and every later decision repeats. The DAC edge also comes only 0.59 ns after PA there,
+  where the drawn comparator needs about 0.8 ns to take 1 mV.
+- **Still open:** clkgen and tamp must give every capacitor a precharge window of at least 0.35 ns at ss_cold, and
+  the DAC edge must come later at a slow corner. Listed under ramp_missing_codes and ramp_monotonic.
 
 amp_lin drawn, not yet merged
 -----------------------------
@@ -436,8 +482,21 @@ res_dac1 drawn, not yet merged
   the schematic had about 2 fF or none. At ss_cold EN reaches 0.6 V only 0.4 ns after the edge and the bottom
   plates reach 0.35 to 0.39 V of 0.8 V when the step is read. Larger units restore the step at tt but lower the
   stage's gain.
-- **Still open:** draw each half's gates and drivers as one column beside its units, or size the enable latch and
-  plate drivers for the drawn loads, then retune with the units near 3.45 um.
+- **Second drawing** (branch rdlay, which also carries the drawn amp_lin, commit a511530): the logic in four row
+  pairs with the plate drivers right under the array and the top-plate devices over it, every device one finger
+  (109 transistors, 19 cap_cmim), the enable latch and plate drivers sized for the drawn loads, the make-up gates
+  dropped, units of 3.9 um. EN, ENB and PRE came down to 15, 12 and 20 fF, the bottom plates to 19 to 29 fF and
+  the top plates to 16 and 14 fF. D1 lies within 0.11 % of D3 at every corner (313.09 / 322.40 / 301.07 against
+  313.14 / 322.60 / 300.73 mV at tt / ss_cold / ff_hot, ``signoff sim signoff/decisionpipe.toml steps --corner
+  tt,ss_cold,ff_hot``) and the plates settle 0.58 ns after the edge at ss_cold. DRC 0, LVS match.
+- **Failed:** ``signoff sim signoff/res_dac1.toml residue --corner tt`` on the second drawing gave
+  gain_error_1_pct 10.93, stage one's gain 1.781 at code 255, the end of its trim (23.4 CPU minutes).
+- **Cause:** with D1 held to D3 the units grow with every other load on CS(2), and the integrating amplifier's
+  gain falls with the total. The drawn amp_lin adds about 14 fF to each plate (6.4 fF on its input wiring, 7.7 fF
+  on its output wiring); once the units are retuned, each fF on a top plate costs about 1 % of stage one's gain.
+  Even without any wiring on res_dac1's plates the unit would be 3.6 to 3.65 um.
+- **Still open:** stage one needs about 12 % more gain at code 255: more transconductance in amp_lin, a longer
+  reach of its gain trim, or less wiring and smaller top-plate switches on CS(2).
 
 Attempts on rows still missed
 -----------------------------
