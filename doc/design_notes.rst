@@ -498,6 +498,23 @@ res_dac1 drawn, not yet merged
 - **Still open:** stage one needs about 12 % more gain at code 255: more transconductance in amp_lin, a longer
   reach of its gain trim, or less wiring and smaller top-plate switches on CS(2).
 
+Plain amplifier tail in triode at ss_cold
+-----------------------------------------
+
+- **Failed:** stages three to five move their gain by 12.2 % per 0.1 V of input common mode at ss_cold, with a
+  common-mode gain of -1.10 (``signoff sim signoff/decisionpipe.toml residue --corner ss_cold`` at commit 2387187).
+- **Cause:** the tail gate on VREFP needs about 0.3 V of drain voltage before its current stops following it, and
+  the pair's Vgs plus the 55 to 95 mV across the degeneration leave about 0.1 V at 0.8 V of input. A DC sweep of
+  the cell alone gives a tail current that rises 3.6 % per 10 mV of input common mode at 0.8 V (scratch).
+- **Tried, not kept** (branch amp2): the degeneration between the two sources, so that it carries no common-mode
+  current, and a tail for each source mirrored from a diode fed from VDD through 68 kohm, with a MOS capacitor on
+  the mirror gate against the kick of each integration. The gain slope fell to 1.1 % per 0.1 V at ss_cold, but the
+  common-mode gain stayed at -0.83 to -0.90 there, the gain slope rose to -5.0 % per 0.1 V at ff_hot, stage three's
+  deviation grew by 3 to 29 % over the corners, and the mirror draws about 10 uA from VDD in every amplifier, a bias
+  current that the dynamic converter otherwise does without. These runs were made before the fixtures' tolerance
+  was corrected (see "Stage fixtures at a loose time-step tolerance").
+- **Still open:** listed under common_mode_gain.
+
 Attempts on rows still missed
 -----------------------------
 
