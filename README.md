@@ -99,10 +99,11 @@ and 1e-4.
 
 Every command bench characterises what it needs in the same run. Each stage runs in its own fixture
 (netlists/fixtureK.spice under benches/stage.sp) with bench clocks of real edges, its previous residue DAC as
-input capacitor and the next stage as load. Probes at two input common modes, then three rounds of checks, each
-followed by a secant correction, give the gain and offset codes, chained from stage one up, and each comparator is
-trimmed at the common mode that the chain gives. The run writes its block figures to parameters.txt in its folder. The calibration engine and the
-real-number model will replace this search.
+input capacitor and the next stage as load. Every stage is probed at two input common modes side by side. Then,
+from stage one up, each stage is checked at the common mode that the trimmed stage before it gives and corrected,
+at most three checks a stage, towards gain 2, and each comparator is trimmed at the common mode of the chain. The
+run writes its block figures to parameters.txt in its folder. The calibration engine and the real-number model
+will replace this search.
 
 ## Simulation cost
 
