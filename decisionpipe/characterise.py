@@ -24,6 +24,8 @@ CHECKS = 3
 TARGET = 2.0
 # About two steps of the offset trim
 OFFSET_BOUND = 1e-3
+# A check this close to the target in gain, with its offset within OFFSET_BOUND, ends the stage's search.
+GAIN_SETTLED = 2.5e-3
 SECANT_SPREAD = 2.0
 
 
@@ -153,13 +155,15 @@ def next_codes(item, history, times):
 
 def trim_stage(context, k, item, common, span, times):
     """Stage k checked at the common mode that the trimmed stage before it gives, and corrected until its codes
-    settle or CHECKS runs are spent. Of the checks whose offset lies within OFFSET_BOUND, the one with the gain
-    nearest the target is kept."""
+    settle, a check lands within GAIN_SETTLED and OFFSET_BOUND, or CHECKS runs are spent. Of the checks whose offset
+    lies within OFFSET_BOUND, the one with the gain nearest the target is kept."""
     code, trim = first_codes(item, common, span, times)
     history = []
     for attempt in range(CHECKS):
         found = check_one(context, k, code, trim, common, span, f"check{attempt + 1}")
         history.append((code, trim, found))
+        if abs(found.gain / TARGET - 1) <= GAIN_SETTLED and abs(found.offset) <= OFFSET_BOUND:
+            break
         code, trim = next_codes(item, history, times)
         if any((code, trim) == (old, old_trim) for old, old_trim, _ in history):
             break
