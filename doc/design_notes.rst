@@ -537,6 +537,13 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   search diverging at ss_cold") and 3.47 % at ff_hot. Attempt 3 must bound the search's secant and lower the
   amplifiers' common-mode gain (the architecture's 0.7), or trim each stage at the common mode that the trimmed
   stage before it really gives, as the calibration engine will.
+  Attempt 3: the search goes stage by stage from stage one up, each stage checked and corrected (at most three
+  checks) at the common mode that the trimmed stage before it gives, towards gain 2, with the secant kept near the
+  proportional slope, and the fixtures at trtol 1 (see "Stage fixtures at a loose time-step tolerance"). Met:
+  0.16, 0.20 and 0.25 % at tt, ss_cold and ff_hot (``signoff sim signoff/decisionpipe.toml residue --corner C``
+  at commit c05c2fb, 34.5 to 35.0 CPU minutes a corner). With the secant bound alone and the loose fixtures it
+  had read 1.57 % at ss_cold and 1.90 % at ff_hot (commit 2387187), and stage by stage with the loose fixtures
+  0.51 and 2.08 %.
 - **amp_linearity.** Attempt 1: amp_lin reworked for a 0.40 V drop and residue DACs without memory. Result:
   9.43 mV at ss_cold (stage one at the end of its gain trim, gain 1.94), 3.01 mV at tt and 1.04 mV at ff_hot
   (the clean-clone CI run of commit 41ffdd4). Attempt 2: tracking tamp and 2 um level-shift switches. Met:
@@ -549,7 +556,10 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   (``signoff sim signoff/decisionpipe.toml ramp --corner tt`` at commit fb5fc3e). The extremes miss because the
   gain trim cannot reach 2 there. Attempt 2: tracking tamp, DAC steps retuned, three-round search. Result: none at
   tt, 58 at ss_cold and 1 at ff_hot, and one backward step at ss_cold (CI run of commit 7fe7cb3), see "Whole
-  converter frozen at ss_cold".
+  converter frozen at ss_cold". Attempt 3: the search's secant bounded near the proportional slope, so that no
+  stage is driven to the end of its trim. Result: 50 missing codes and 5 backward steps at ss_cold
+  (``signoff sim signoff/decisionpipe.toml ramp --corner ss_cold`` at commit 2387187, stage three at code 156),
+  which showed that the freeze comes from the lost precharge of CS(2), not from the search.
 - **ramp_monotonic.** Attempt 1: the circuit of attempt 2 above. Result: one backward step at ss_cold, none at tt
   and ff_hot (CI run of commit 7fe7cb3), in the frozen ss_cold ramp. The runs before it had no backward step at
-  any corner.
+  any corner. Attempt 2: the circuit of attempt 3 above. Result: 5 backward steps at ss_cold (same run).
