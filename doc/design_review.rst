@@ -133,11 +133,13 @@ circuit as it stands.
      - Gains trimmed against DAC steps that carry the plain amplifier's compression; the steps of res_dac1 and
        res_dac differ.
      - fails residue_gain
-     - Each stage's fit now carries its own cubic term, so the compression stays out of the step, and each gain
-       aims at 2 Dk / Dk-1 with D0 = D1. The residue DACs are built of equal units with a replica of amp_lin's
-       load, and the step bench measures every step directly. After the amplifier rework the units were retuned
-       and amp_lin's level-shift switches widened, so the steps are 0.07, 0.09 and 0.24 % apart at tt, ss_cold
-       and ff_hot in the bench and within 0.3 % at the conversion common modes.
+     - Each stage's fit now carries its own cubic term, so the compression stays out of the step. The residue
+       DACs are built of equal units with a replica of amp_lin's load, and the step bench measures every step
+       directly. After the amplifier rework the units were retuned and amp_lin's level-shift switches widened, so
+       the steps are 0.07, 0.09 and 0.24 % apart at tt, ss_cold and ff_hot in the bench and within 0.3 % at the
+       conversion common modes. Every gain now aims at 2, each stage checked at the common mode that the
+       trimmed stage before it gives, with the fixtures at trtol 1: residue_gain 0.16, 0.20 and 0.25 % at tt,
+       ss_cold and ff_hot (residue bench at commit c05c2fb).
      - steps bench, dac_step_k_mv; residue bench
      - yes
    * - V3
@@ -155,8 +157,9 @@ circuit as it stands.
      - Measured in the residue bench's probes: about 12 to 14 % per 0.1 V for amp_lin and 4 to 5 % for amp at tt,
        with common-mode gains of -0.9 to -1.1, and at ff_hot an output common mode that moves 2.2 times the input's
        in stage two, so the stages' common modes alternate down the chain and the interim search misses its targets
-       there (residue_gain 3.47 % at ff_hot). The chain trims each stage at the common mode that conversion gives
-       on average, but the signal-dependent part is not removed. Still open.
+       there (residue_gain 3.47 % at ff_hot). The search now trims each stage at the common mode that the
+       trimmed stage before it gives on its checks, which meets residue_gain at every corner, but the
+       signal-dependent part is not removed and the common-mode gains stay above 0.7. Still open.
      - residue bench, gain_common_slope_k_pct
      - yes, tt; still open
    * - V5
