@@ -541,9 +541,9 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   checks) at the common mode that the trimmed stage before it gives, towards gain 2, with the secant kept near the
   proportional slope, and the fixtures at trtol 1 (see "Stage fixtures at a loose time-step tolerance"). Met:
   0.16, 0.20 and 0.25 % at tt, ss_cold and ff_hot (``signoff sim signoff/decisionpipe.toml residue --corner C``
-  at commit c05c2fb, 34.5 to 35.0 CPU minutes a corner). With the secant bound alone and the loose fixtures it
-  had read 1.57 % at ss_cold and 1.90 % at ff_hot (commit 2387187), and stage by stage with the loose fixtures
-  0.51 and 2.08 %.
+  at commit c05c2fb, 34.5 to 35.0 CPU minutes a corner, and the same in the CI run of commit 5af7c60). With the
+  secant bound alone and the loose fixtures it had read 1.57 % at ss_cold and 1.90 % at ff_hot (commit 2387187),
+  and stage by stage with the loose fixtures 0.51 and 2.08 % (commit 95fe9e2).
 - **amp_linearity.** Attempt 1: amp_lin reworked for a 0.40 V drop and residue DACs without memory. Result:
   9.43 mV at ss_cold (stage one at the end of its gain trim, gain 1.94), 3.01 mV at tt and 1.04 mV at ff_hot
   (the clean-clone CI run of commit 41ffdd4). Attempt 2: tracking tamp and 2 um level-shift switches. Met:
@@ -559,7 +559,10 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   converter frozen at ss_cold". Attempt 3: the search's secant bounded near the proportional slope, so that no
   stage is driven to the end of its trim. Result: 50 missing codes and 5 backward steps at ss_cold
   (``signoff sim signoff/decisionpipe.toml ramp --corner ss_cold`` at commit 2387187, stage three at code 156),
-  which showed that the freeze comes from the lost precharge of CS(2), not from the search.
+  which showed that the freeze comes from the lost precharge of CS(2), not from the search. With the search stage
+  by stage on accurate fixtures, the clean-clone CI run of commit 5af7c60 gave none at tt and ff_hot and 56 at
+  ss_cold.
 - **ramp_monotonic.** Attempt 1: the circuit of attempt 2 above. Result: one backward step at ss_cold, none at tt
   and ff_hot (CI run of commit 7fe7cb3), in the frozen ss_cold ramp. The runs before it had no backward step at
-  any corner. Attempt 2: the circuit of attempt 3 above. Result: 5 backward steps at ss_cold (same run).
+  any corner. Attempt 2: the search changes of attempt 3 above. Result: 5 backward steps at ss_cold with the
+  bounded secant alone (same run), and 4 at ss_cold, none at tt and ff_hot, in the CI run of commit 5af7c60.

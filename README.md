@@ -20,28 +20,27 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 
 ## Results
 
-The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 7fe7cb3, one for each configuration.
-Each status says whether the figure comes from the schematic or from an extracted layout: the comparator and the
-sampler are drawn and extracted, every other cell is schematic. Rows that miss stand in signoff/pending with their
-reasons. That run ended SIGNOFF PASS for signoff/comparator.toml and SIGNOFF FAIL for the other two on two rows
-that were not yet listed as open: ramp_monotonic (one backward step at ss_cold) and the sampler configuration's
-sndr_tt, which is met (32.63 dB) but stands on the schematics of the cells not yet drawn. Both rows were added to
-signoff/pending after that run, with nothing else changed that a simulation reads.
+The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 5af7c60, one for each
+configuration. Each status says whether the figure comes from the schematic or from an extracted layout: the
+comparator and the sampler are drawn and extracted, every other cell is schematic. That run ended SIGNOFF PASS for
+signoff/comparator.toml and SIGNOFF OPEN for the other two, whose misses stand in signoff/pending with their
+reasons: the ramp rows at ss_cold, where the converter freezes because a precharge window is lost, and the sampler
+configuration's SNDR, which is met but stands on the schematics of the cells not yet drawn.
 
 signoff/decisionpipe.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 58 | codes | ss_cold | 0 | 58 | missed on the schematic |
-| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 1 | steps | ss_cold | 0 | 1 | missed on the schematic |
-| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.322 | dB | tt | 33.322 | 33.322 | met on the schematic |
-| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.2163 | mW | tt | 2.2163 | 2.2163 | met on the schematic |
-| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 3.214 | mV | ss_cold | 0.713 | 3.214 | met on the schematic |
-| Reported: the same bench with the auxiliary pair off | no limit | 8.3752 | mV | tt | 6.766 | 13.532 | measured on the schematic (stretch) |
+| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 56 | codes | ss_cold | 0 | 56 | missed on the schematic |
+| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 4 | steps | ss_cold | 0 | 4 | missed on the schematic |
+| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.668 | dB | tt | 33.668 | 33.668 | met on the schematic |
+| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.2198 | mW | tt | 2.2198 | 2.2198 | met on the schematic |
+| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 3.7296 | mV | ss_cold | 0.7045 | 3.7296 | met on the schematic |
+| Reported: the same bench with the auxiliary pair off | no limit | 8.5957 | mV | tt | 6.8013 | 13.637 | measured on the schematic (stretch) |
 | Comparator offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.4258 | mV | tt sample 4 | 0.019531 | 1.4258 | met |
 | Reported: comparator offset magnitude before trim, fixed mismatch seeds | no limit | 1.4648 | mV | tt sample 1 | 0.41016 | 22.09 | measured (stretch) |
 | Offset trim bank: the smaller of its two reaches | at least 30 | 39.141 | mV | ss_cold sample 4 | 39.141 | 71.523 | met |
-| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 26.83 | % | ss_cold | 0.2649 | 26.83 | missed on the schematic |
+| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 0.2479 | % | ff_hot | 0.1612 | 0.2479 | met on the schematic |
 | Largest step of any amplifier's gain trim | at most 0.5 | 0.3111 | % | ff_hot | 0.2624 | 0.3111 | met on the schematic |
 | Model with block figures of that corner and seed, input near fs/2, after calibration: SNDR | at least 32 |  | dB |  |  |  | not measured |
 | Stretch: model SNDR | at least 34 |  | dB |  |  |  | not measured (stretch) |
@@ -65,7 +64,7 @@ signoff/sampler.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 32.63 | dB | tt | 32.63 | 32.63 | met on the schematic |
+| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.312 | dB | tt | 33.312 | 33.312 | met on the schematic |
 
 ## Use
 
@@ -107,29 +106,30 @@ will replace this search.
 
 ## Simulation cost
 
-CPU time of each bench run in the clean-clone `.ci/run` of commit 7fe7cb3 on 8 cores, which other simulations
-shared for its first 50 minutes, so each figure is inflated against a quiet machine. Command benches are counted
-from the CPU seconds that every ngspice run leaves beside its log (`python3 -m decisionpipe.cost
-build/signoff/decisionpipe`, which splits off the characterisation). Deck benches are run by signoff's own
-ngspice, so one run of each was repeated by hand from its folder under `/usr/bin/time`. The steps bench, which no
+CPU time of each bench run in the clean-clone `.ci/run` of commit 5af7c60 on 8 cores, which another simulation
+shared for its first 20 minutes. Command benches are counted from the CPU seconds that every ngspice run leaves
+beside its log (`python3 -m decisionpipe.cost build/signoff/decisionpipe`, which splits off the
+characterisation). Deck benches are run by signoff's own ngspice; their decks have not changed since commit
+7fe7cb3, when one run of each was repeated by hand from its folder under `/usr/bin/time`. The steps bench, which no
 row uses and CI therefore leaves out, was timed under `/usr/bin/time` through `signoff sim` at commit 60da27f.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| ramp, each corner (four 64-sample segments, align as logic) | 23.1 to 23.5 | 51.5 to 61.7 |
-| sine, tt (two 64-sample segments, align on kit flip-flops) | 23.1 | 39.7 |
-| sine of signoff/sampler.toml, tt (align as logic) | 23.3 | 31.7 |
-| residue, each corner (final check of every stage) | 22.3 to 23.5 | 4.9 to 5.0 |
-| linearity, each corner | 5.0 to 5.2 | 8.0 to 8.1 |
-| align, each corner | | 2.0 to 2.2 |
+| ramp, each corner (four 64-sample segments, align as logic) | 34.8 to 38.6 | 51.1 to 61.4 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 35.0 | 41.0 |
+| sine of signoff/sampler.toml, tt (align as logic) | 35.1 | 31.5 |
+| residue, each corner (the search's own checks) | 34.6 to 38.3 | 0 |
+| linearity, each corner | 7.6 to 8.0 | 17.4 to 18.0 |
+| align, each corner | | 4.5 to 4.6 |
 | comparator, one seed at tt (extracted, 70 transistors) | | 1.1 |
 | deadband, ss_cold | | 0.5 |
 | steps, one corner | | 2.5 |
 
-The whole CI run took 82.2 minutes of wall time and 553 CPU minutes (user and system time of `.ci/run` under
-`/usr/bin/time`), against an aim of 30 minutes; the run before it (commit 41ffdd4) took 96.8 minutes and 715 CPU
-minutes. The three ramps are the largest item, then the seven characterisations (one in each command bench that
-needs trims, about 23 CPU minutes each against the 4 that the plan aims at).
+The whole CI run took 95.1 minutes of wall time and 693 CPU minutes (user and system time of `.ci/run` under
+`/usr/bin/time`), against an aim of 30 minutes; the run of commit 7fe7cb3 took 82.2 minutes and 553 CPU minutes.
+The stage fixtures and the linearity and align benches now keep trtol at 1, which their XSPICE sources otherwise
+loosened to 20, and that doubled the cost of a fixture run. The seven characterisations (about 35 CPU minutes
+each, against the 4 that the plan aims at) and the three ramps are the largest items.
 
 ## Layout of the project
 
