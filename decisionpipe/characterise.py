@@ -102,10 +102,6 @@ class Plan:
     commons: list
     checks: list
 
-    @property
-    def steps(self):
-        return [item.step for item in self.checks]
-
 
 def best_line_gain(gain, cubic, span):
     """Slope of the best line through G v + c v^3 over inputs spread evenly on +-span."""
