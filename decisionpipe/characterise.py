@@ -3,7 +3,7 @@ import re
 
 import numpy as np
 
-from . import bench, comparator, deck, ngspice, stage
+from . import bench, comparator, convert, deck, ngspice, stage
 from .bench import STAGES, BenchError
 
 FULL_SCALE = 0.32
@@ -27,6 +27,17 @@ OFFSET_BOUND = 1e-3
 # A check this close to the target in gain, with its offset within OFFSET_BOUND, ends the stage's search.
 GAIN_SETTLED = 2.5e-3
 SECANT_SPREAD = 2.0
+
+# The gains are settled in the whole converter, because a fixture holds its stage's input common mode and loads
+# CS(k) from a bench switch, and read stages up to 1.3 % from their gain in conversion. Held levels spread over
+# +-CONVERTER_SPAN in golden-ratio order give every stage inputs over its whole range.
+CONVERTER_SAMPLES = 32
+CONVERTER_SEGMENT = 8
+CONVERTER_SPAN = 0.31
+CONVERTER_ROUNDS = 3
+# At trtol 20, where the ramp and the sine run, the stage gains moved by up to 1.2 % against trtol 1; at trtol 3 by
+# 0.1 % at most, for three quarters of the cost.
+CONVERTER_RUN = ".option reltol=1e-3 trtol=3"
 
 
 @dataclasses.dataclass
@@ -101,6 +112,8 @@ class Plan:
     trims: bench.Trims
     commons: list
     checks: list
+    fixture_checks: list = dataclasses.field(default_factory=list)
+    rounds: int = 0
 
 
 def best_line_gain(gain, cubic, span):
@@ -187,6 +200,11 @@ def characterise(context, workers=bench.WORKERS):
     commons.append(common)
     plan = Plan(bench.Trims(gain=gains, offset=offsets), commons, checks)
     plan.trims = comparator.search(context, plan.trims, plan.commons)
+    plan.fixture_checks = plan.checks
+    plan.trims, plan.checks, plan.rounds = converter_trim(context, plan.trims, figures, times)
+    plan.commons = [item.input_common for item in plan.checks] + [plan.checks[-1].output_common]
+    # The comparators are trimmed again at the common modes of conversion with the final gains.
+    plan.trims = comparator.search(context, plan.trims, plan.commons, "comparator_retrim")
     write_parameters(context, figures, times, plan)
     return plan, figures, times
 
@@ -219,6 +237,8 @@ class Check:
     offset: float
     step: float
     output_common: float
+    input_common: float = float("nan")
+    decisions: int = 2
 
 
 def check_one(context, k, code, trim, common, span, name):
@@ -233,3 +253,82 @@ def check_one(context, k, code, trim, common, span, name):
 def within(slope, proportional, spread=SECANT_SPREAD):
     """Whether a secant slope has the sign of the proportional one and lies within a factor `spread` of it."""
     return proportional != 0 and 1 / spread <= slope / proportional <= spread
+
+
+# WHOLE CONVERTER
+
+def converter_levels(count=CONVERTER_SAMPLES, span=CONVERTER_SPAN):
+    """Held inputs spread evenly over +-span, each a golden-ratio step from the one before."""
+    return [span * (2 * ((0.3 + n * 0.6180339887) % 1.0) - 1) for n in range(count)]
+
+
+def stage_checks(inputs, commons, decided):
+    """Every stage's figures from the inputs that the converter held, sample by sample: the best-line gain over
+    +-span, with span the DAC step of the stage before it (its own for stage one). A stage that took one decision on
+    every sample has no DAC step to fit; its gain is fitted without one, and the span stays."""
+    found = []
+    span = None
+    for k in range(STAGES):
+        record = stage.Record(inputs[:, k], inputs[:, k + 1], decided[:, k], commons[:, k], commons[:, k + 1])
+        decisions = len(set(record.decided))
+        if decisions > 1:
+            (gain,), (offset,), cubic, step = fit(record, [0] * len(record.held))
+        else:
+            matrix = np.column_stack([record.held, np.ones(len(record.held)), record.held ** 3])
+            (gain, offset, cubic), *_ = np.linalg.lstsq(matrix, record.residue, rcond=None)
+            step = span if span is not None else FULL_SCALE
+        span = step if span is None else span
+        found.append(Check(best_line_gain(gain, cubic, span), float(offset), float(step),
+                           float(np.mean(commons[:, k + 1])), float(np.mean(commons[:, k])), decisions))
+        span = step
+    return found
+
+
+def converter_check(context, name, trims):
+    """The five stages in the whole converter at `trims`, on CONVERTER_SAMPLES held levels."""
+    levels = converter_levels()
+    inputs, commons, decided = convert.held_record(context, name, convert.held_sources(levels), len(levels), trims,
+                                                   length=CONVERTER_SEGMENT, options=CONVERTER_RUN)
+    return stage_checks(inputs, commons, decided)
+
+
+def settled(checks):
+    return all(abs(item.gain / TARGET - 1) <= GAIN_SETTLED for item in checks)
+
+
+def converter_codes(figures, checks, trims, times, vdd):
+    """Codes corrected from one round in the converter, from stage one up. Each gain is taken as proportional to
+    the integration time, and as moving with its input common mode at its probes' slope. The common mode that a
+    stage passes on moves with its common-mode gain and with its drop below VDD, which is taken as proportional to
+    the integration time."""
+    gains, offsets = [], []
+    shift = 0.0
+    for item, found, code, trim in zip(figures, checks, trims.gain, trims.offset):
+        (low, high), (gain_low, gain_high) = item.commons, item.gain
+        slope = (gain_high - gain_low) / (high - low) / ((gain_high + gain_low) / 2) if high != low else 0.0
+        common_gain = (item.output_common[1] - item.output_common[0]) / (high - low) if high != low else 0.0
+        predict = found.gain * (1 + slope * shift) * times / times[code]
+        new = int(np.argmin(np.abs(predict - TARGET)))
+        per_code = item.offset_per_code * times[code] / times[TG_PROBE]
+        gains.append(new)
+        offsets.append(int(np.clip(round(trim - found.offset / per_code), 0, 63)))
+        shift = common_gain * shift - (vdd - found.output_common) * (times[new] / times[code] - 1)
+    return dataclasses.replace(trims, gain=gains, offset=offsets)
+
+
+def converter_trim(context, trims, figures, times):
+    """Gain codes settled in the whole converter: each round checks all five stages at once and corrects their gain
+    and offset codes, until every gain lies within GAIN_SETTLED or CONVERTER_ROUNDS are spent. The round whose worst
+    stage lies nearest the target is kept. Offsets within a few trim steps cost nothing measurable at the input, so
+    they call for no round of their own."""
+    history = []
+    for round_ in range(1, CONVERTER_ROUNDS + 1):
+        checks = converter_check(context, f"converter{round_}", trims)
+        history.append((trims, checks, round_))
+        if settled(checks) or round_ == CONVERTER_ROUNDS:
+            break
+        corrected = converter_codes(figures, checks, trims, times, context.vdd)
+        if corrected == trims:
+            break
+        trims = corrected
+    return min(history, key=lambda entry: max(abs(item.gain / TARGET - 1) for item in entry[1]))

@@ -46,9 +46,9 @@ def boundary(context, name, commons, difference=None):
     return low, high
 
 
-def search(context, trims=None, commons=None):
+def search(context, trims=None, commons=None, name="comparator_trim"):
     """Comparator trims by direct search: the trim next to each comparator's own threshold, at its stage's common mode."""
     trims = trims or bench.Trims()
     commons = commons or [bench.level("vcm_in")] * bench.COMPARATORS
-    low, high = boundary(context, "comparator_trim", commons)
+    low, high = boundary(context, name, commons)
     return dataclasses.replace(trims, comparator=[int(value) for value in high])

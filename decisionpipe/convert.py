@@ -92,3 +92,72 @@ def run(context, name, sources, samples, trims, workers=bench.WORKERS, logic=Fal
     lengths = [len(codes) for codes, _ in results]
     power = sum(power * count for (_, power), count in zip(results, lengths)) / samples
     return codes, power
+
+
+# STAGE INPUTS IN THE CONVERTER
+
+# Stage k holds its input from half a period per stage after the sampling edge; it is read just after that edge, and
+# its decision well after its DAC edge.
+HELD_READ = 0.1e-9
+DECISION_READ = 1.6e-9
+
+
+def held_sources(levels):
+    """Sources for a record of held differential levels: `sources(delay)` starts at level delay / PERIOD. Each level
+    is applied 0.5 ns after the sampling edge before its own, with 50 ps steps, after WARMUP conversions at zero."""
+    def sources(delay):
+        first = int(round(delay / PERIOD))
+        sequence = [0.0] * bench.WARMUP + list(levels[first:]) + [0.0] * 2
+        points = [(0.0, sequence[0])]
+        for n in range(1, len(sequence)):
+            change = bench.FIRST_EDGE + (n - 1) * PERIOD + 0.5e-9
+            points += [(change, sequence[n - 1]), (change + 50e-12, sequence[n])]
+
+        def pwl(sign):
+            return "pwl(" + " ".join(f"{time:.5e} {{vcm_in{sign * level / 2:+.6f}}}" for time, level in points) + ")"
+
+        return bench.input_sources(pwl(1), pwl(-1))
+    return sources
+
+
+def held(context, name, sources, samples, trims, options=bench.LONG_RUN):
+    """One transient of the pipeline without align: the input held on CS(k) by every stage and the decision it took,
+    sample by sample, as arrays of samples by COMPARATORS."""
+    count = bench.COMPARATORS
+    stop = bench.sample_time(samples - 1) + count * PERIOD / 2 + 0.5e-9
+    nodes = [f"v(xadc.v{k}{side})" for k in range(1, count + 1) for side in "pn"]
+    decisions = [f"v(draw{k})" for k in range(1, count + 1)]
+    body = bench.supplies() + sources + bench.converter(trims.levels(), "pipeline") + f"""
+{options}
+.tran 50p {stop:.4e}
+.control
+save {' '.join(nodes + decisions)}
+run
+wrdata {name}.txt {' '.join(nodes + decisions)}
+.endc
+"""
+    folder = context.folder / name
+    ngspice.run(context.deck(f"{name}: pipeline", body, ("pipeline",)), folder, name)
+    time, data = ngspice.table(folder / f"{name}.txt", 3 * count)
+    inputs, decided = np.zeros((samples, count)), np.zeros((samples, count), dtype=int)
+    commons = np.zeros((samples, count))
+    for n in range(samples):
+        for k in range(count):
+            at = bench.sample_time(n) + k * PERIOD / 2
+            positive, negative = (np.interp(at + HELD_READ, time, data[:, 2 * k + side]) for side in (0, 1))
+            inputs[n, k], commons[n, k] = positive - negative, (positive + negative) / 2
+            level = np.interp(at + DECISION_READ, time, data[:, 2 * count + k])
+            if abs(level - context.vdd / 2) < 0.3 * context.vdd:
+                raise BenchError(f"{name}: decision {k + 1} of sample {n} is undecided ({level:.3f} V)")
+            decided[n, k] = level > context.vdd / 2
+    return inputs, commons, decided
+
+
+def held_record(context, name, sources, samples, trims, workers=bench.WORKERS, length=SEGMENT,
+                options=bench.LONG_RUN):
+    """`held` over a record cut into segments of `length` that run side by side."""
+    starts = list(range(0, samples, length))
+    jobs = [lambda first=first: held(context, f"{name}_{first:03d}", sources(first * PERIOD),
+                                     min(length, samples - first), trims, options) for first in starts]
+    results = ngspice.parallel(jobs, workers)
+    return tuple(np.concatenate([result[index] for result in results]) for index in range(3))

@@ -8,7 +8,7 @@ import re
 import sys
 from pathlib import Path
 
-CHARACTERISATION = re.compile(r"tamp_sweep$|stage\d_(probe|check\d)$|comparator_trim_")
+CHARACTERISATION = re.compile(r"tamp_sweep$|stage\d_(probe|check\d)$|comparator_(trim|retrim)_|converter\d_\d{3}$")
 
 
 def runs(folder):

@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -103,3 +105,70 @@ def test_next_codes_ignores_a_flat_secant():
 def test_next_codes_moves_the_offset_trim_against_the_offset():
     _, trim = characterise.next_codes(FIGURE, checked((128, 24, 2.0, 1e-3)), TIMES)
     assert trim == 24 + 10
+
+
+# WHOLE CONVERTER
+
+def pipeline_record(gains, levels, step=0.32, offsets=None):
+    """Inputs held by six stages when each stage k forms G_k v - s D + O_k, with decisions by sign."""
+    offsets = offsets or [0.0] * len(gains)
+    count = len(levels)
+    inputs, decided = np.zeros((count, 6)), np.zeros((count, 6), dtype=int)
+    inputs[:, 0] = levels
+    for k in range(6):
+        decided[:, k] = inputs[:, k] > 0
+        if k < 5:
+            sign = 2 * decided[:, k] - 1
+            inputs[:, k + 1] = gains[k] * inputs[:, k] - sign * step + offsets[k]
+    commons = np.full((count, 6), 0.9)
+    return inputs, commons, decided
+
+
+def test_converter_levels_spread_over_the_span_in_scrambled_order():
+    levels = np.array(characterise.converter_levels(32, 0.31))
+    assert levels.min() >= -0.31 and levels.max() <= 0.31
+    assert np.ptp(levels) > 0.6
+    assert np.sum(np.diff(np.sign(levels)) != 0) > 10
+
+
+def test_stage_checks_recover_each_stage_in_its_place():
+    gains = [1.96, 2.03, 1.99, 2.01, 1.97]
+    offsets = [1e-3, -2e-3, 0.0, 0.5e-3, 0.0]
+    # Levels inside the range, so that every stage's input stays within +-0.32 V
+    inputs, commons, decided = pipeline_record(gains, characterise.converter_levels(32, 0.15), 0.3, offsets)
+    found = characterise.stage_checks(inputs, commons, decided)
+    assert [item.gain for item in found] == pytest.approx(gains, rel=1e-9)
+    assert [item.offset for item in found] == pytest.approx(offsets, abs=1e-12)
+    assert [item.step for item in found] == pytest.approx([0.3] * 5, rel=1e-9)
+
+
+def test_stage_checks_report_a_frozen_stage_by_its_gain():
+    # A stage whose input collapsed holds one output and takes one decision on every sample.
+    inputs, commons, decided = pipeline_record([2.0] * 5, characterise.converter_levels(32, 0.15))
+    inputs[:, 3] = -0.31
+    decided[:, 2] = 0
+    found = characterise.stage_checks(inputs, commons, decided)
+    assert found[2].decisions == 1
+    assert found[2].gain == pytest.approx(0.0, abs=1e-9)
+    assert found[1].decisions == 2 and found[1].gain == pytest.approx(2.0, rel=1e-9)
+
+
+def test_converter_codes_move_a_low_stage_up_and_a_high_one_down():
+    trims = bench.Trims(gain=[128] * 5, offset=[24] * 5)
+    flat = dataclasses.replace(FIGURE, gain=(1.9, 1.9))
+    gains = [1.9, 2.1, 2.0, 2.0, 2.0]
+    checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9) for gain in gains]
+    found = characterise.converter_codes([flat] * 5, checks, trims, TIMES, 1.2)
+    assert found.gain[0] == int(np.argmin(np.abs(1.9 * TIMES / TIMES[128] - 2.0)))
+    assert found.gain[1] == int(np.argmin(np.abs(2.1 * TIMES / TIMES[128] - 2.0)))
+    assert found.gain[0] > 128 > found.gain[1]
+    assert found.offset == [24] * 5
+
+
+def test_converter_codes_follow_the_common_mode_that_stage_one_moves():
+    # A longer integration in stage one lowers stage two's input common mode, where its gain is lower.
+    trims = bench.Trims(gain=[128] * 5, offset=[24] * 5)
+    gains = [1.9, 2.0, 2.0, 2.0, 2.0]
+    checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9) for gain in gains]
+    found = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2)
+    assert found.gain[1] > 128
