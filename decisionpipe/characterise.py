@@ -38,6 +38,8 @@ CONVERTER_ROUNDS = 3
 # At trtol 20, where the ramp and the sine run, the stage gains moved by up to 1.2 % against trtol 1; at trtol 3 by
 # 0.1 % at most, for three quarters of the cost.
 CONVERTER_RUN = ".option reltol=1e-3 trtol=3"
+# Lowest input common mode at which a comparator still resolves at every corner
+COMPARATOR_LOWEST = 0.5
 
 
 @dataclasses.dataclass
@@ -114,6 +116,7 @@ class Plan:
     checks: list
     fixture_checks: list = dataclasses.field(default_factory=list)
     rounds: int = 0
+    retrimmed: bool = False
 
 
 def best_line_gain(gain, cubic, span):
@@ -202,9 +205,13 @@ def characterise(context, workers=bench.WORKERS):
     plan.trims = comparator.search(context, plan.trims, plan.commons)
     plan.fixture_checks = plan.checks
     plan.trims, plan.checks, plan.rounds = converter_trim(context, plan.trims, figures, times)
-    plan.commons = [item.input_common for item in plan.checks] + [plan.checks[-1].output_common]
-    # The comparators are trimmed again at the common modes of conversion with the final gains.
-    plan.trims = comparator.search(context, plan.trims, plan.commons, "comparator_retrim")
+    # The comparators are trimmed again at the common modes of conversion with the final gains. A converter whose
+    # stage inputs have left the comparators' range keeps the trims of the fixture chain, and its gains show why.
+    commons = [item.input_common for item in plan.checks] + [plan.checks[-1].output_common]
+    plan.retrimmed = all(COMPARATOR_LOWEST <= common <= context.vdd for common in commons)
+    if plan.retrimmed:
+        plan.commons = commons
+        plan.trims = comparator.search(context, plan.trims, plan.commons, "comparator_retrim")
     write_parameters(context, figures, times, plan)
     return plan, figures, times
 

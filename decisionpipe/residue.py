@@ -27,6 +27,7 @@ def main():
     for k, item in enumerate(plan.fixture_checks, 1):
         print(f"fixture_gain_error_{k}_pct = {abs(item.gain / 2 - 1) * 100:.4f}")
     print(f"converter_rounds = {plan.rounds}")
+    print(f"comparators_retrimmed = {int(plan.retrimmed)}")
     print(f"gain_error_pct = {max(errors):.4f}")
 
     # The gain is proportional to the integration time, so a code step moves it by Tamp's relative step. A step
