@@ -7,7 +7,8 @@ VDD supply 0 {vdd}
 VREFP refp_source 0 {vrefp_level}
 RREFP refp_source vrefp {rreference}
 VSTART start_source 0 pulse(0 {vdd} 0.3n {tedge} {tedge} {tperiod/2-tedge} {tperiod})
-* Each copy has its own 100 ohm driver, so that one copy's output edges do not kick the START of another.
+* Each copy has its own 100 ohm driver, so that one copy's output edges do not kick the START of another. RELEASE
+* stays low, because the run ends before START falls.
 .func bit(value, position) {vdd*(floor(value/2**position)-2*floor(value/2**(position+1)))}
 
 * COPY 0, CODES 0 TO 63
@@ -20,7 +21,7 @@ VTG0_5 tg0_5 0 {bit(code+0, 5)}
 VTG0_6 tg0_6 0 {bit(code+0, 6)}
 VTG0_7 tg0_7 0 {bit(code+0, 7)}
 RSTART0 start_source start0 100
-XT0 start0 tg0_0 tg0_1 tg0_2 tg0_3 tg0_4 tg0_5 tg0_6 tg0_7 clka0 preb0 clkx0 clkxb0 vrefp supply 0 tamp
+XT0 start0 0 tg0_0 tg0_1 tg0_2 tg0_3 tg0_4 tg0_5 tg0_6 tg0_7 clka0 preb0 clkx0 clkxb0 vrefp supply 0 tamp
 * Two output switches of 4 um and the PRE_B gates of an amplifier
 CA0 clka0 0 15f
 CP0 preb0 0 20f
@@ -35,7 +36,7 @@ VTG1_5 tg1_5 0 {bit(code+64, 5)}
 VTG1_6 tg1_6 0 {bit(code+64, 6)}
 VTG1_7 tg1_7 0 {bit(code+64, 7)}
 RSTART1 start_source start1 100
-XT1 start1 tg1_0 tg1_1 tg1_2 tg1_3 tg1_4 tg1_5 tg1_6 tg1_7 clka1 preb1 clkx1 clkxb1 vrefp supply 0 tamp
+XT1 start1 0 tg1_0 tg1_1 tg1_2 tg1_3 tg1_4 tg1_5 tg1_6 tg1_7 clka1 preb1 clkx1 clkxb1 vrefp supply 0 tamp
 * Two output switches of 4 um and the PRE_B gates of an amplifier
 CA1 clka1 0 15f
 CP1 preb1 0 20f
@@ -50,7 +51,7 @@ VTG2_5 tg2_5 0 {bit(code+128, 5)}
 VTG2_6 tg2_6 0 {bit(code+128, 6)}
 VTG2_7 tg2_7 0 {bit(code+128, 7)}
 RSTART2 start_source start2 100
-XT2 start2 tg2_0 tg2_1 tg2_2 tg2_3 tg2_4 tg2_5 tg2_6 tg2_7 clka2 preb2 clkx2 clkxb2 vrefp supply 0 tamp
+XT2 start2 0 tg2_0 tg2_1 tg2_2 tg2_3 tg2_4 tg2_5 tg2_6 tg2_7 clka2 preb2 clkx2 clkxb2 vrefp supply 0 tamp
 * Two output switches of 4 um and the PRE_B gates of an amplifier
 CA2 clka2 0 15f
 CP2 preb2 0 20f
@@ -65,7 +66,7 @@ VTG3_5 tg3_5 0 {bit(code+192, 5)}
 VTG3_6 tg3_6 0 {bit(code+192, 6)}
 VTG3_7 tg3_7 0 {bit(code+192, 7)}
 RSTART3 start_source start3 100
-XT3 start3 tg3_0 tg3_1 tg3_2 tg3_3 tg3_4 tg3_5 tg3_6 tg3_7 clka3 preb3 clkx3 clkxb3 vrefp supply 0 tamp
+XT3 start3 0 tg3_0 tg3_1 tg3_2 tg3_3 tg3_4 tg3_5 tg3_6 tg3_7 clka3 preb3 clkx3 clkxb3 vrefp supply 0 tamp
 * Two output switches of 4 um and the PRE_B gates of an amplifier
 CA3 clka3 0 15f
 CP3 preb3 0 20f

@@ -1,4 +1,4 @@
-.subckt tamp START TG0 TG1 TG2 TG3 TG4 TG5 TG6 TG7 CLKA PRE_B CLKX CLKXB VREFP VDD VSS
+.subckt tamp START RELEASE TG0 TG1 TG2 TG3 TG4 TG5 TG6 TG7 CLKA PRE_B CLKX CLKXB VREFP VDD VSS
 
 * RAMP CURRENT
 * The ramp is charged from a copy of the amplifiers' tail current, so Tamp stretches where the tails and the
@@ -73,18 +73,31 @@ XP7 stop_b trip VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ second sharpening stage
 XN15 CLKXB START run_mid VSS sg13_lv_nmos w=3u l=0.13u $ CLKA rises two gates after START
 XN16 run_mid stop_b VSS VSS sg13_lv_nmos w=3u l=0.13u $ stack matched to the START device
 XP8 CLKXB START VDD VDD sg13_lv_pmos w=3u l=0.13u $ ends CLKA when START falls
-XP9 CLKXB stop_b VDD VDD sg13_lv_pmos w=3u l=0.13u $ stop edge of CLKA and CLKX
+XP9 CLKXB stop_b VDD VDD sg13_lv_pmos w=5u l=0.13u $ stop edge of CLKA, CLKX and PRE_B
 XN17 CLKA CLKXB VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ fall under 50 ps into 5 fF, still 41 ps into the 15 fF of two 4 um cascodes
 XP10 CLKA CLKXB VDD VDD sg13_lv_pmos w=5u l=0.13u $ rise under 50 ps into 5 fF, still 40 ps into 15 fF
 XN18 CLKX CLKXB VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ fall under 50 ps into 4 fF
 XP11 CLKX CLKXB VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ rise under 50 ps into 4 fF
 
-* PRE_B must not fall before CLKA, or the amplifier input is precharged while it still integrates.
-* The small DLY inverter and the large PRE_B stack keep PRE_B 15 to 45 ps behind CLKA.
-XN19 dly stop_b VSS VSS sg13_lv_nmos w=0.35u l=0.13u $ kept slow so PRE_B trails CLKA
-XP12 dly stop_b VDD VDD sg13_lv_pmos w=0.68u l=0.13u $ kept slow so PRE_B trails CLKA, 15 ps at ff_hot and 44 ps at ss_cold
-XN20 PRE_B START pre_mid VSS sg13_lv_nmos w=5u l=0.13u $ fall under 50 ps into 20 fF
-XN21 pre_mid dly VSS VSS sg13_lv_nmos w=5u l=0.13u $ fall under 50 ps into 20 fF
-XP13 PRE_B START VDD VDD sg13_lv_pmos w=5u l=0.13u $ releases PRE_B within 50 ps of START falling
-XP14 PRE_B dly VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ only holds PRE_B, DLY falls after START
+* PRECHARGE
+* PRE_B falls after CLKA and stays low through the rest of the phase and the non-overlap, until RELEASE, the phase
+* of the stage before, rises just ahead of that stage's CLKA. RAN is set while CLKA is high and cleared by RELEASE,
+* so PRE_B cannot fall in the non-overlap before the stage's own phase, and it still falls where the end of START cuts
+* the integration short. PRE_B and CLKA both follow CLKXB, and the stack drives about three times CLKA's load, which
+* keeps PRE_B 16 to 27 ps behind CLKA over the corners.
+XP12 ran CLKXB VDD VDD sg13_lv_pmos w=1u l=0.13u $ sets RAN while CLKA is high
+XP19 ran start_n VDD VDD sg13_lv_pmos w=0.3u l=1u $ outweighs the keeper while START is high, which gives the operating point one solution
+XN19 ran RELEASE VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears RAN in the other phase
+XN22 ran_b ran VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeper inverter
+XP13 ran_b ran VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ keeper inverter
+XN23 ran ran_b VSS VSS sg13_lv_nmos w=0.15u l=3u $ weak keeper, the set devices override it
+XP15 ran ran_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, the clear NMOS overrides it
+XN24 release_b RELEASE VSS VSS sg13_lv_nmos w=8u l=0.13u $ switches early on the slow phase edge, drives 21 um of gates
+XP16 release_b RELEASE VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ rise is not timed
+XN20 PRE_B CLKXB pre_mid VSS sg13_lv_nmos w=6u l=0.13u $ fall stack, sets the lag behind CLKA
+XN21 pre_mid release_b pre_low VSS sg13_lv_nmos w=5u l=0.13u $ opens the stack as the release PMOS turns on
+XN25 pre_low ran VSS VSS sg13_lv_nmos w=6u l=0.13u $ fall stack
+XP14 PRE_B release_b VDD VDD sg13_lv_pmos w=16u l=0.13u $ release, 40 ps ahead of the next CLKA at ff_hot into about 45 fF
+XP17 PRE_B CLKXB VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds PRE_B while CLKA is high
+XP18 PRE_B ran VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds PRE_B before CLKA rises
 .ends tamp

@@ -17,13 +17,13 @@ XAP VDD VDD HN HP VSS VSS VDD PREB VSS VSS VSS VSS VSS VSS VREFP VREFN VDD VSS a
 
 * STAGE
 XC HP HN PA EDGEA DP DN TC_0 TC_1 TC_2 TC_3 TC_4 TC_5 VDD VSS comparator
-XT PA TG_0 TG_1 TG_2 TG_3 TG_4 TG_5 TG_6 TG_7 CLKA PREB CLKX CLKXB VREFP VDD VSS tamp
+XT PA PB TG_0 TG_1 TG_2 TG_3 TG_4 TG_5 TG_6 TG_7 CLKA PREB CLKX CLKXB VREFP VDD VSS tamp
 XA HP HN RN RP CLKA PREB_NEXT TA_0 TA_1 TA_2 TA_3 TA_4 TA_5 VREFP VDD VSS amp
 XD RP RN DP DN EDGEA PREB_NEXT HOLD VSS VSS POL VREFP VREFN VDD VSS res_dac
 
 * NEXT STAGE AS LOAD
 * It converts and amplifies into outputs held at VDD, and its tamp precharges CS(k+1) as in the pipeline.
 XCN RP RN PB EDGEB DPN DNN VSS VSS VSS VSS VSS VSS VDD VSS comparator
-XTN PB VSS VSS VSS VSS VSS VSS VSS VDD CLKAN PREB_NEXT CLKXN CLKXBN VREFP VDD VSS tamp
+XTN PB PA VSS VSS VSS VSS VSS VSS VSS VDD CLKAN PREB_NEXT CLKXN CLKXBN VREFP VDD VSS tamp
 XAN RP RN VDD VDD CLKAN VDD VSS VSS VSS VSS VSS VSS VREFP VDD VSS amp
 .ends fixture

@@ -17,7 +17,7 @@ XAP VDD VDD HN HP VSS PREB VSS VSS VSS VSS VSS VSS VREFP VDD VSS amp
 
 * STAGE
 XC HP HN PA EDGEA DP DN TC_0 TC_1 TC_2 TC_3 TC_4 TC_5 VDD VSS comparator
-XT PA TG_0 TG_1 TG_2 TG_3 TG_4 TG_5 TG_6 TG_7 CLKA PREB CLKX CLKXB VREFP VDD VSS tamp
+XT PA PB TG_0 TG_1 TG_2 TG_3 TG_4 TG_5 TG_6 TG_7 CLKA PREB CLKX CLKXB VREFP VDD VSS tamp
 XA HP HN RN RP CLKA PRE6B TA_0 TA_1 TA_2 TA_3 TA_4 TA_5 VREFP VDD VSS amp
 XD RP RN DP DN EDGEA PRE6B HOLD VSS VSS POL VREFP VREFN VDD VSS res_dac
 
