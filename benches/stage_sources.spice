@@ -8,24 +8,25 @@ VREFN refn_source 0 {vrefn_level}
 RREFN refn_source vrefn {rreference}
 
 * CLOCKS
-* Edges placed as clkgen gives them at tt, each from a 100 ohm driver with 50 ps edges. Times are from the clock
-* edge that samples, 2 ns into the run and every period after it.
+* Edges placed as clkgen gives them at tt in the whole converter, each from a 100 ohm driver with 50 ps edges. Times
+* are from the clock edge that samples, 2 ns into the run and every period after it. The bench level is put on
+* CS(k) only after the stage's own tamp has released its precharge early in phase B.
 .func rise_at(offset) {2n+offset-tedge/2}
-VPA pa_source 0 pulse(0 {vdd} {rise_at(0.285n)} {tedge} {tedge} {1.805n-tedge} {tperiod})
+VPA pa_source 0 pulse(0 {vdd} {rise_at(0.367n)} {tedge} {tedge} {1.756n-tedge} {tperiod})
 RPA pa_source pa 100
-VPB pb_source 0 pulse(0 {vdd} {rise_at(2.26n-tperiod)} {tedge} {tedge} {1.86n-tedge} {tperiod})
+VPB pb_source 0 pulse(0 {vdd} {rise_at(2.369n-tperiod)} {tedge} {tedge} {1.783n-tedge} {tperiod})
 RPB pb_source pb 100
-VEA edgea_source 0 pulse(0 {vdd} {rise_at(0.777n)} {tedge} {tedge} {1.383n-tedge} {tperiod})
+VEA edgea_source 0 pulse(0 {vdd} {rise_at(0.857n)} {tedge} {tedge} {1.337n-tedge} {tperiod})
 REA edgea_source edgea 100
-VEB edgeb_source 0 pulse(0 {vdd} {rise_at(2.75n-tperiod)} {tedge} {tedge} {1.456n-tedge} {tperiod})
+VEB edgeb_source 0 pulse(0 {vdd} {rise_at(2.876n-tperiod)} {tedge} {tedge} {1.384n-tedge} {tperiod})
 REB edgeb_source edgeb 100
-VCS clks_source 0 pulse(0 {vdd} {rise_at(2.2n-tperiod)} {tedge} {tedge} {1.826n-tedge} {tperiod})
+VCS clks_source 0 pulse(0 {vdd} {rise_at(2.209n-tperiod)} {tedge} {tedge} {1.811n-tedge} {tperiod})
 RCS clks_source clks 100
-VP6 pre6b_source 0 pulse({vdd} 0 {rise_at(2.7n-tperiod)} {tedge} {tedge} {1.455n-tedge} {tperiod})
+VP6 pre6b_source 0 pulse({vdd} 0 {rise_at(2.789n-tperiod)} {tedge} {tedge} {1.387n-tedge} {tperiod})
 RP6 pre6b_source pre6b 100
-VLD load_source 0 pulse(0 {vdd} {rise_at(2.4n-tperiod)} {tedge} {tedge} {1.5n-tedge} {tperiod})
+VLD load_source 0 pulse(0 {vdd} {rise_at(2.55n-tperiod)} {tedge} {tedge} {1.4n-tedge} {tperiod})
 RLD load_source load 100
-VLB loadb_source 0 pulse({vdd} 0 {rise_at(2.4n-tperiod)} {tedge} {tedge} {1.5n-tedge} {tperiod})
+VLB loadb_source 0 pulse({vdd} 0 {rise_at(2.55n-tperiod)} {tedge} {tedge} {1.4n-tedge} {tperiod})
 RLB loadb_source loadb 100
 
 * INPUT

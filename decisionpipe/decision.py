@@ -6,7 +6,7 @@ from .bench import PERIOD, BenchError
 # Inputs within microvolts of the threshold, each after a conversion driven hard the other way.
 NEAR = [1e-6, -1e-6, 3e-6, -3e-6, 10e-6, -10e-6, 30e-6, -30e-6]
 HARD = 0.1
-EDGE = 0.777e-9
+EDGE = 0.857e-9
 # Step of the DAC read 0.2 ns after the comparator fires and 1.3 ns after the DAC edge.
 BEFORE, AFTER = 0.5e-9, 2.1e-9
 
