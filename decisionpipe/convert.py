@@ -96,10 +96,10 @@ def run(context, name, sources, samples, trims, workers=bench.WORKERS, logic=Fal
 
 # STAGE INPUTS IN THE CONVERTER
 
-# Stage k holds its input from half a period per stage after the sampling edge; it is read just after that edge, and
-# its decision well after its DAC edge.
-HELD_READ = 0.1e-9
-DECISION_READ = 1.6e-9
+# Stage k's input is read just before its own phase rises, when amplifier k-1 has stopped and its DAC has settled at
+# every corner and gain code, and before comparator k kicks it. Its decision is read just before the next phase rises.
+HELD_LEAD = 20e-12
+DECISION_LEAD = 100e-12
 
 
 def held_sources(levels):
@@ -120,33 +120,56 @@ def held_sources(levels):
     return sources
 
 
+def rising(time, values, level):
+    """Times at which a waveform rises through `level`, interpolated."""
+    above = values >= level
+    found = np.flatnonzero(~above[:-1] & above[1:])
+    return time[found] + (level - values[found]) * (time[found + 1] - time[found]) / (values[found + 1] - values[found])
+
+
+def phase_starts(time, pa, pb, samples, level):
+    """For each sample and stage, the time at which that stage's phase rises: stage one's is the first rise of PA
+    after the sampling edge, and each later stage's the next rise of the other phase, about half a period on."""
+    edges = (rising(time, pa, level), rising(time, pb, level))
+    starts = np.zeros((samples, bench.COMPARATORS))
+    for n in range(samples):
+        moment = bench.sample_time(n)
+        for k in range(bench.COMPARATORS):
+            later = edges[k % 2][edges[k % 2] > moment]
+            if not later.size or later[0] - moment > 0.75 * PERIOD:
+                raise BenchError(f"no phase of stage {k + 1} within 3 ns after {moment:.4e} s")
+            starts[n, k] = moment = later[0]
+    return starts
+
+
 def held(context, name, sources, samples, trims, options=bench.LONG_RUN):
     """One transient of the pipeline without align: the input held on CS(k) by every stage and the decision it took,
     sample by sample, as arrays of samples by COMPARATORS."""
     count = bench.COMPARATORS
-    stop = bench.sample_time(samples - 1) + count * PERIOD / 2 + 0.5e-9
+    stop = bench.sample_time(samples - 1) + (count + 1) * PERIOD / 2
     nodes = [f"v(xadc.v{k}{side})" for k in range(1, count + 1) for side in "pn"]
-    decisions = [f"v(draw{k})" for k in range(1, count + 1)]
+    vectors = nodes + [f"v(draw{k})" for k in range(1, count + 1)] + ["v(pa)", "v(pb)"]
     body = bench.supplies() + sources + bench.converter(trims.levels(), "pipeline") + f"""
 {options}
 .tran 50p {stop:.4e}
 .control
-save {' '.join(nodes + decisions)}
+save {' '.join(vectors)}
 run
-wrdata {name}.txt {' '.join(nodes + decisions)}
+wrdata {name}.txt {' '.join(vectors)}
 .endc
 """
     folder = context.folder / name
     ngspice.run(context.deck(f"{name}: pipeline", body, ("pipeline",)), folder, name)
-    time, data = ngspice.table(folder / f"{name}.txt", 3 * count)
+    time, data = ngspice.table(folder / f"{name}.txt", len(vectors))
+    starts = phase_starts(time, data[:, -2], data[:, -1], samples, context.vdd / 2)
     inputs, decided = np.zeros((samples, count)), np.zeros((samples, count), dtype=int)
     commons = np.zeros((samples, count))
     for n in range(samples):
         for k in range(count):
-            at = bench.sample_time(n) + k * PERIOD / 2
-            positive, negative = (np.interp(at + HELD_READ, time, data[:, 2 * k + side]) for side in (0, 1))
+            at = starts[n, k] - HELD_LEAD
+            positive, negative = (np.interp(at, time, data[:, 2 * k + side]) for side in (0, 1))
             inputs[n, k], commons[n, k] = positive - negative, (positive + negative) / 2
-            level = np.interp(at + DECISION_READ, time, data[:, 2 * count + k])
+            level = np.interp(starts[n, k] + PERIOD / 2 - DECISION_LEAD, time, data[:, 2 * count + k])
             if abs(level - context.vdd / 2) < 0.3 * context.vdd:
                 raise BenchError(f"{name}: decision {k + 1} of sample {n} is undecided ({level:.3f} V)")
             decided[n, k] = level > context.vdd / 2

@@ -3,7 +3,7 @@ import dataclasses
 import numpy as np
 import pytest
 
-from decisionpipe import bench, characterise, stage
+from decisionpipe import bench, characterise, convert, stage
 from decisionpipe.bench import BenchError
 
 
@@ -172,3 +172,29 @@ def test_converter_codes_follow_the_common_mode_that_stage_one_moves():
     checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9) for gain in gains]
     found = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2)
     assert found.gain[1] > 128
+
+
+# PHASES IN THE CONVERTER
+
+def phases(shift=0.5e-9, stop=60e-9):
+    """PA high from `shift` after every sampling edge for 1.8 ns, PB the same 2 ns later, 10 ps a point."""
+    time = np.arange(0, stop, 10e-12)
+    since = (time - bench.FIRST_EDGE - shift) % bench.PERIOD
+    pa = np.where(since < 1.8e-9, 1.2, 0.0)
+    pb = np.where((since >= 2e-9) & (since < 3.8e-9), 1.2, 0.0)
+    return time, pa, pb
+
+
+def test_phase_starts_alternate_from_stage_one_in_phase_a():
+    time, pa, pb = phases()
+    starts = convert.phase_starts(time, pa, pb, 3, 0.6)
+    first = bench.sample_time(0) + 0.5e-9
+    assert starts[0] == pytest.approx([first + k * 2e-9 for k in range(6)], abs=11e-12)
+    assert starts[2, 0] == pytest.approx(first + 2 * bench.PERIOD, abs=11e-12)
+
+
+def test_phase_starts_fail_where_a_phase_stops():
+    time, pa, pb = phases()
+    pb[time > bench.sample_time(1)] = 0.0
+    with pytest.raises(BenchError, match="no phase of stage 4"):
+        convert.phase_starts(time, pa, pb, 3, 0.6)
