@@ -566,3 +566,47 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   and ff_hot (CI run of commit 7fe7cb3), in the frozen ss_cold ramp. The runs before it had no backward step at
   any corner. Attempt 2: the search changes of attempt 3 above. Result: 5 backward steps at ss_cold with the
   bounded secant alone (same run), and 4 at ss_cold, none at tt and ff_hot, in the CI run of commit 5af7c60.
+
+Fixture gains against the converter
+-----------------------------------
+
+- **Failed:** at tt the stage-by-stage search put every stage within 0.16 % of gain 2 in its fixture, but at its
+  codes (TG 181, 187, 146, 153, 148) the whole converter gave 0.71, 0.45, 1.29, 1.16 and 0.45 % (scratch
+  transient of the pipeline at commit bfccbf5, 32 held levels over +-0.31 V, reltol 1e-3, trtol 1, each gain the
+  best line through G v + c v^3 with one DAC step). At ss_cold the same search left the converter frozen: CS(2)
+  fell to a common mode near 0 V within one period and stages two and three took one decision on every sample.
+- **Cause:** a fixture holds one input common mode a level and loads CS(k) from a bench switch, while in
+  conversion each stage's input common mode moves with the signal by 80 to 130 mV, CS(k) is precharged by tamp k
+  at its own code on clkgen's edges, and the next stage runs at its trimmed code. Stage two's gain moves 13 % per
+  0.1 V of input common mode at tt, and a fit without that term leaves 15 mV rms on its residue.
+- **Fix:** the search ends in the whole converter. Each round runs the pipeline on 32 held levels (four 8-sample
+  segments side by side), fits all five stages at once and corrects each gain code on Tamp, with the common mode
+  that the corrected stage before it passes on, until every stage lies within 0.25 % or three rounds are spent.
+  The comparators are then trimmed again at the converter's common modes. At tt the rounds gave 1.20, 0.63 and
+  0.12 % as the worst stage (``signoff sim signoff/decisionpipe.toml residue --corner tt`` at commit 2e33d9e, 44
+  CPU minutes for the whole bench against 14 before). The residue bench reports these converter gains, a row a
+  stage, and the fixtures' figures beside them.
+
+Whole converter at trtol 20
+---------------------------
+
+- **Failed:** the pipeline at reltol 1e-3 and trtol 20, as the ramp and the sine run, put stage gains 0.30, 1.44,
+  0.21, 2.40 and 0.79 % from 2 where trtol 1 gave 0.71, 0.45, 1.29, 1.16 and 0.45 % (the scratch runs above, same
+  codes and levels). trtol 3 gave the trtol-1 gains within 0.1 % for 75 % of the cost (708 against 941 CPU s).
+- **Cause:** at trtol 20 the time step during each integration is set by the 50 ps print step rather than by the
+  truncation error, and the integrated charge is off by up to 10 mV, as in the fixtures.
+- **Fix, partial:** the converter rounds of the search run at trtol 3. The ramp and the sine still run at trtol
+  20, so their transfer carries gain errors of this size (V8, still open).
+
+Converter read halfway through an integration
+---------------------------------------------
+
+- **Failed:** with clkgen's later DAC edges the first converter rounds at ss_cold showed stage gains of -96 % and
+  an undecided comparator (``signoff sim signoff/decisionpipe.toml residue --corner ss_cold`` at commit b34c555
+  after the timing merge).
+- **Cause:** the rounds read stage k's input a fixed 0.1 ns after the clock edge of its phase, and its decision
+  1.6 ns after it, as the fixtures do on their tt clocks. At ss_cold PA rises 0.58 ns after CLK and a 1.5 ns
+  integration ends 2.3 ns after it, so CS(2) was read while amplifier one still drove it.
+- **Fix:** each input is read 20 ps before its own phase rises on the pipeline's PA or PB, after the amplifier
+  before it has stopped and before its comparator kicks it back, and each decision 0.1 ns before the next phase
+  rises.
