@@ -150,11 +150,12 @@ Output latch deadband at ss_cold
   the tail and the front gates moved it by 0.05 ns at most, and a longer cross-coupled NMOS made it worse (scratch
   transients of the schematic with the drawn wiring added). The wrong-way decisions at 1 and 5 mV lay inside the
   +6.1 mV systematic threshold of the extracted cell; against the true threshold there is no memory.
-- **Still open:** the figure is printed once a corner by the deadband bench (row comp_deadband, reported) for
-  the calibration engine and the model, which must not vote inside it. Near the threshold a late decision gives
-  an overrange residue and a code one step off. Next steps: front gates beside the cross-coupled pair, so that the
-  OUT wires are short, a latch that keeps some overdrive at 1.08 V, or a DAC edge that comes later at a slow
-  corner. Listed in signoff/pending as comparator_deadband.
+- **Fix:** the DAC edges wait at the slow corner for a latch in clkgen that regenerates near threshold as the
+  comparator does (see "DAC edge that tracks the comparator"), and the deadband deck now clocks its comparator from
+  a clkgen with the other clock loads as kit devices. The edge comes 0.48, 0.84 and 0.47 ns after the clock in that
+  deck, and the deadband is 0.23, 0.78 and 0.08 mV at tt, ss_cold and ff_hot (``signoff sim
+  signoff/decisionpipe.toml deadband --corner C`` at commit 985d7fd). The figure is still printed once a corner
+  (row comp_deadband, reported) for the calibration engine and the model, which must not vote inside it.
 - **Tried, not kept:** PMOS loads that hold the StrongARM outputs near 0.7 V while undecided, where the NMOS pair
   has overdrive, took the time to part the outputs for 0.2 mV from 0.80 to 0.49 ns (scratch transients of the
   extracted cell at ss_cold). Drawn with their gates on the integrating nodes (72 transistors, DRC and LVS clean,
@@ -261,7 +262,8 @@ PRE_B ahead of its window at ff_hot
 - **Failed:** PRE_B fell only 8 ps after CLKA at ff_hot, against 15 to 45 ps, in the old cell and the new one.
 - **Cause:** the delay is the difference of two paths from STOP_B and shrinks at the fast corner.
 - **Fix:** DLY's pull-up is 0.68 um, giving 25, 44 and 15 ps at tt, ss_cold and ff_hot, with no margin at either
-  end.
+  end. With the real loads of the timing bench these were 35, 57 and 23 ps. The precharge latch has since replaced
+  DLY (see "PRE_B far behind CLKA").
 
 Trim search led astray by the common-mode drop
 ----------------------------------------------
@@ -444,8 +446,118 @@ Whole converter frozen at ss_cold
   falls at 6.17 ns, PB at 6.23 ns). CS(2) then runs down by about 0.25 V a period, stage one's residue collapses to
   zero after four periods and every later decision repeats. The DAC edge also comes only 0.59 ns after PA there,
   where the drawn comparator needs about 0.8 ns to take 1 mV.
-- **Still open:** clkgen and tamp must give every capacitor a precharge window of at least 0.35 ns at ss_cold, and
-  the DAC edge must come later at a slow corner. Listed under ramp_missing_codes and ramp_monotonic.
+- **Fix:** tamp holds PRE_B from the end of its CLKA until the phase of the stage before rises, through a new
+  RELEASE port, and clkgen's DAC edges come later at the slow corner. The timing bench (clkgen and the tamps of
+  stages four and five with their loads, gain codes 0, 128, 192, 231 and 255) gives:
+
+  =============================== ============= ============= =============
+  figure, ns                       tt            ss_cold       ff_hot
+  =============================== ============= ============= =============
+  precharge window at code 231     0.675         0.384         0.727
+  shortest window (code 255)       0.614         0.330         0.662
+  release before the next CLKA     0.050         0.077         0.040
+  CLKA fall to PRE_B fall          0.019-0.021   0.024-0.027   0.016-0.019
+  PRE6B window                     1.383         0.930         1.453
+  PRE6B release before CLKA5       0.308         0.474         0.229
+  EDGEA after PA                   0.485         0.853         0.473
+  EDGEB after PB                   0.503         0.905         0.457
+  =============================== ============= ============= =============
+
+  (``signoff sim signoff/decisionpipe.toml timing --corner C`` at commit 985d7fd, 27 to 30 CPU seconds a corner).
+  On the cells before the change the same deck gave windows of 0.450 and 0.569 ns at code 231 at tt and ff_hot,
+  and at ss_cold no PRE_B pulse reached half VDD at codes 231 and 255, nor on phase A at 192. A scratch 10 ns run
+  of the whole converter with every gain code at 231 gives stage two, whose amp_lin loads CLKXB and so starts CLKA
+  later, a window of 0.372 ns and a release 98 ps ahead of CLKA1 at ss_cold and 47 ps at ff_hot, with the DAC
+  edges 0.884 and 0.939 ns after their phases at ss_cold. The ramp at ss_cold no longer freezes: 19 missing codes
+  and one backward step, against 56 and 4, and none of either at tt (``DECISIONPIPE_WORKERS=3 signoff sim
+  signoff/decisionpipe.toml ramp --corner C`` at commit 985d7fd, 38 and 40 CPU minutes). The codes now follow
+  the ramp. They run from 4 to 57 and miss 8, 16, 30 to 32, 47, 48, 55 and 56, where the stage gains fall short:
+  the search left stage two at gain code 255, the end of its trim, with its input common mode at 0.76 V.
+- **Still open:** at code 255 the window at ss_cold is 0.33 ns in the bench, and stage two's was 12 ps shorter than
+  the bench's at code 231, so by interpolation between the codes run, codes above about 240 leave less than the
+  0.35 ns of the plan. Listed under ramp_missing_codes and ramp_monotonic.
+
+Precharge lost where START ends the integration
+-----------------------------------------------
+
+- **Failed:** the first latch set PRE_B from START and the trip, as the old NAND did. At ss_cold no PRE_B fell on
+  phase A at gain codes 192 and above, nor on phase B at 231 and above (scratch runs of the timing bench on that
+  version of the cell).
+- **Cause:** at ss_cold a phase stays high only about 1.6 ns and CLKA rises 0.18 ns into it, so at the upper codes
+  START falls before the trip has raised DLY, and the set condition never holds.
+- **Fix:** RAN is set while CLKA is high and PRE_B falls from CLKXB, which rises whichever of the two ends CLKA.
+
+PRE_B far behind CLKA
+---------------------
+
+- **Failed:** with PRE_B pulled down by an inverted copy of CLKA, it fell 136 ps after CLKA at tt, against 15 to 45
+  ps, and still 76 ps once the stack was reordered (scratch runs of the timing bench).
+- **Cause:** two more gates after CLKA, and the PRE_B fall coupled through the stack's gate into RAN, which a weak
+  keeper left sagging to 0.8 V.
+- **Fix:** the stack is driven from CLKXB, with RAN at its foot. PRE_B and CLKA then leave CLKXB together, and PRE_B
+  trails by its three times larger load: 16 to 27 ps over the corners.
+
+Release no earlier than the next CLKA
+-------------------------------------
+
+- **Failed:** a release through the clear of RAN, and then one through a 2 um inverter, came 1 to 17 ps ahead of
+  the next CLKA at tt and 1 to 14 ps at ff_hot (scratch runs of the timing bench).
+- **Cause:** RELEASE and the next START are the same slow phase edge (about 80 ps from 20 to 80 %), both paths are
+  two gates long, and the clear NMOS fought RAN's keeper.
+- **Fix:** an 8 um NMOS inverter, which switches early on the slow edge, drives the 16 um release PMOS and opens the
+  stack at once, and RAN clears on its own. The margin is 40, 50 and 77 ps at ff_hot, tt and ss_cold. Margin and
+  window share what the 2 ns between the phases leaves after Tamp, and a gate's delay at ss_cold is about twice that
+  at ff_hot, so 10 ps more margin at ff_hot would have cost the window about 20 ps at ss_cold.
+
+Whole converter without an operating point on the new tamp
+----------------------------------------------------------
+
+- **Failed:** a 10 ns scratch run of the whole converter at ss_cold stopped with "Transient op failed, timestep too
+  small" after gmin and source stepping, on the tamp with RAN set only from CLKXB. The cells before the change ran.
+- **Cause:** at the operating point phase B is high and CLKA of the phase-B tamps is already low, so neither the set
+  nor the clear of RAN is on and its latch has two solutions.
+- **Fix:** a weak long PMOS sets RAN while START is high. It outweighs the keeper, so RAN has one solution, but it
+  is far too slow to set RAN in the tens of ps before CLKXB falls when START rises.
+
+Phases 2.0 ns apart one way only
+--------------------------------
+
+- **Failed:** PB rose 1.964, 1.973 and 1.978 ns after PA at ss_cold, tt and ff_hot (scratch runs of the timing
+  bench), which the precharge windows of the phase-A stages lose in full.
+- **Cause:** the rising edge of PB waits for one gate fewer than that of PA.
+- **Fix:** the PA_LATE pull-up is 1.9 um against 3.5 um for PB_LATE, which puts the phases 1.996 to 2.000 ns apart
+  both ways.
+
+DAC edge that tracks the comparator
+-----------------------------------
+
+- **Failed:** a first latch in clkgen, tipped by a 4.7 % larger load and a 3 % wider NMOS, moved its decision at
+  ss_cold from 0.56 to 0.74 ns when these went to 1.9 and 1 % (scratch runs of the timing bench). Device
+  mismatch, not the design, would have set that time, and a latch tipped back to balance would hold the edge
+  indefinitely. A tail fed only through a PMOS diode gave no decision within the phase at ss_cold.
+- **Cause:** with a small imbalance the decision time is mostly regeneration from it. With a large one the latch
+  decides early and the ratio of ss_cold to tt fell to 1.7, against about 1.8 that the edge needs.
+- **Fix:** the NMOS on the falling side is 30 % wider, the main tail's gate is charged through a PMOS diode, so its
+  current follows VDD - Vtn - |Vtp|, and a 0.22 um plain tail bounds the time at ss_cold. The latch decides 0.28,
+  0.64 and 0.14 ns after its phase at tt, ss_cold and ff_hot, and the edge is the later of it and the long-NMOS
+  delay. A first version fed the diode straight from VDD and drew current through it while the phase was low; a
+  PMOS switch on the phase now feeds it.
+- **Still open:** the latch has not been run with the kit's mismatch models.
+
+Comparator loads in the timing bench
+------------------------------------
+
+- **Failed:** with the six comparators as kit gates of their input sizes plus the whole extracted wiring of CLKC and
+  EDGE, the timing bench put the DAC edges 4 to 20 ps later than the same bench with extracted comparators, and with
+  the extracted comparators it cost 75 CPU seconds at tt (scratch runs).
+- **Cause:** the extracted couplings to nodes that move with the input do not load it in full, and the latch gates'
+  channels are off while their sources sit low.
+- **Fix:** clock inputs are gate devices alone, and the latch gates have source and drain on VSS with 4 fF of wiring
+  a comparator. A scratch deck that drives two extracted comparators and the kit devices from equal inverters puts
+  them within 1 ps on the clock and 6 ps on the edge at every corner. Against scratch 10 ns runs of the whole
+  converter at commit 985d7fd with every gain code at 231, the bench's edges are within 5 ps at tt and ff_hot and
+  31 to 34 ps early at ss_cold, and its windows at code 231 within 8 ps of those of the plain amplifier stages. Its
+  margins are those of the plain amplifier stages, 10 to 20 ps below the amp_lin stages'.
 
 amp_lin drawn, not yet merged
 -----------------------------
@@ -561,8 +673,14 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   (``signoff sim signoff/decisionpipe.toml ramp --corner ss_cold`` at commit 2387187, stage three at code 156),
   which showed that the freeze comes from the lost precharge of CS(2), not from the search. With the search stage
   by stage on accurate fixtures, the clean-clone CI run of commit 5af7c60 gave none at tt and ff_hot and 56 at
-  ss_cold.
+  ss_cold. Attempt 4: tamp holds each precharge until the phase of the stage before rises, and the DAC edges
+  come about 0.85 ns after their phase at ss_cold (see "Whole converter frozen at ss_cold"). Result: none at
+  tt and 19 at ss_cold, where the converter no longer freezes and stage two ends at the top of its gain trim
+  (``DECISIONPIPE_WORKERS=3 signoff sim signoff/decisionpipe.toml ramp --corner C`` at commit 985d7fd); not yet run
+  at ff_hot.
 - **ramp_monotonic.** Attempt 1: the circuit of attempt 2 above. Result: one backward step at ss_cold, none at tt
   and ff_hot (CI run of commit 7fe7cb3), in the frozen ss_cold ramp. The runs before it had no backward step at
   any corner. Attempt 2: the search changes of attempt 3 above. Result: 5 backward steps at ss_cold with the
   bounded secant alone (same run), and 4 at ss_cold, none at tt and ff_hot, in the CI run of commit 5af7c60.
+  Attempt 3: the timing rework of ramp_missing_codes' attempt 4. Result: one backward step at ss_cold and none at
+  tt (same runs).

@@ -92,7 +92,8 @@ and 1e-4.
 | linearity | stage one in its fixture, 33 levels over +-0.32 V, with and without the auxiliary pair, and stage three | deviation_mv, deviation_noaux_mv, deviation_stage3_mv, aux_margin_mv |
 | residue | every stage in its fixture at the codes of the trim search | gain_error_k_pct, dac_step_k_mv, gain_step_pct |
 | comparator | the comparator alone, 8 mismatch seeds a corner | offset_trimmed_mv, offset_untrimmed_mv, trim_range_mv |
-| deadband | the comparator alone, near its threshold after a decision the other way, once a corner | deadband_mv |
+| deadband | the comparator clocked by clkgen, near its threshold after a decision the other way, once a corner | deadband_mv |
+| timing | clkgen and the tamps of stages four and five with their loads, gain codes 0, 128, 192, 231 and 255 | precharge_window_min_ns, precharge_window_231_ns, release_margin_min_ns, precharge_delay_min_ns, edge_delay_a_ns, edge_delay_b_ns |
 | steps | every residue DAC and test path with its real loads, amplifiers idle | dac_step_k_mv, test_step_k_mv, test_cm_shift_k_mv, zero_tau_k_ns, top_plate_max_v |
 | align | kit flip-flops and the logic that stands in for them in the ramp, 24 random samples | errors |
 
@@ -109,9 +110,10 @@ will replace this search.
 CPU time of each bench run in the clean-clone `.ci/run` of commit 5af7c60 on 8 cores, which another simulation
 shared for its first 20 minutes. Command benches are counted from the CPU seconds that every ngspice run leaves
 beside its log (`python3 -m decisionpipe.cost build/signoff/decisionpipe`, which splits off the
-characterisation). Deck benches are run by signoff's own ngspice; their decks have not changed since commit
-7fe7cb3, when one run of each was repeated by hand from its folder under `/usr/bin/time`. The steps bench, which no
-row uses and CI therefore leaves out, was timed under `/usr/bin/time` through `signoff sim` at commit 60da27f.
+characterisation). Deck benches are run by signoff's own ngspice; the comparator deck has not changed since commit
+7fe7cb3, when one run was repeated by hand from its folder under `/usr/bin/time`. The steps bench, which no
+row uses and CI therefore leaves out, was timed under `/usr/bin/time` through `signoff sim` at commit 60da27f, and
+the deadband and timing benches the same way at commit 985d7fd.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
@@ -122,7 +124,8 @@ row uses and CI therefore leaves out, was timed under `/usr/bin/time` through `s
 | linearity, each corner | 7.6 to 8.0 | 17.4 to 18.0 |
 | align, each corner | | 4.5 to 4.6 |
 | comparator, one seed at tt (extracted, 70 transistors) | | 1.1 |
-| deadband, ss_cold | | 0.5 |
+| deadband, each corner (clocked by clkgen) | | 0.9 to 1.0 |
+| timing, each corner | | 0.4 to 0.5 |
 | steps, one corner | | 2.5 |
 
 The whole CI run took 95.1 minutes of wall time and 693 CPU minutes (user and system time of `.ci/run` under
