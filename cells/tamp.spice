@@ -6,7 +6,7 @@
 * the corners. The trip near VDD - |Vtp| and the slow detector edge take back the excess.
 XN1 bias VREFP VSS VSS sg13_lv_nmos w=0.15u l=1.5u $ 5.3 uA at tt, moves with amp_lin's tail within 1 % at ss_cold and ff_hot
 XP1 bias bias VDD VDD sg13_lv_pmos w=0.5u l=0.5u $ mirror input, long for matching
-XP2 source bias VDD VDD sg13_lv_pmos w=4u l=0.5u $ eight times the replica, sets Tamp near 1.0 ns at code 128 and tt
+XP2 source bias VDD VDD sg13_lv_pmos w=4.4u l=0.5u $ 8.8 times the replica, keeps Tamp at code 255 inside the precharge budget at ss_cold
 XP3 ramp start_n source VDD sg13_lv_pmos w=1u l=0.13u $ passes the ramp current while START is high
 
 * RAMP

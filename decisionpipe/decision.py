@@ -6,8 +6,10 @@ from .bench import PERIOD, BenchError
 # Inputs within microvolts of the threshold, each after a conversion driven hard the other way.
 NEAR = [1e-6, -1e-6, 3e-6, -3e-6, 10e-6, -10e-6, 30e-6, -30e-6]
 HARD = 0.1
-EDGE = 0.857e-9
-# Step of the DAC read 0.2 ns after the comparator fires and 1.3 ns after the DAC edge.
+# The bench runs at ss_cold, where clkgen puts the DAC edge about 0.88 ns after PA in the whole converter, and the
+# edge falls with PA.
+PHASE, EDGE = 0.26e-9, 0.88e-9
+# Step of the DAC read 0.24 ns after the comparator fires and 0.96 ns after the DAC edge.
 BEFORE, AFTER = 0.5e-9, 2.1e-9
 
 
@@ -45,11 +47,11 @@ VREFP refp_source 0 {{vrefp_level}}
 RREFP refp_source vrefp {{rreference}}
 VREFN refn_source 0 {{vrefn_level}}
 RREFN refn_source vrefn {{rreference}}
-VPA pa_source 0 pulse(0 {{vdd}} {{2n+0.26n}} {{tedge}} {{tedge}} {{1.805n-tedge}} {{tperiod}})
+VPA pa_source 0 pulse(0 {{vdd}} {PHASE + 2e-9:.4e} {{tedge}} {{tedge}} {{1.805n-tedge}} {{tperiod}})
 RPA pa_source pa 100
 VPB pb_source 0 pulse(0 {{vdd}} {{2n+2.235n-tperiod}} {{tedge}} {{tedge}} {{1.86n-tedge}} {{tperiod}})
 RPB pb_source pb 100
-VEA edgea_source 0 pulse(0 {{vdd}} {{2n+0.752n}} {{tedge}} {{tedge}} {{1.333n}} {{tperiod}})
+VEA edgea_source 0 pulse(0 {{vdd}} {PHASE + EDGE + 2e-9 - 25e-12:.4e} {{tedge}} {{tedge}} {{0.93n}} {{tperiod}})
 REA edgea_source edgea 100
 * Precharge of the residue capacitors in the last 0.35 ns of phase B, as stage two's tamp gives it
 VPR preb_source 0 pulse({{vdd}} 0 {{2n+3.6n-tperiod}} {{tedge}} {{tedge}} {{0.35n}} {{tperiod}})
