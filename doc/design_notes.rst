@@ -473,9 +473,14 @@ Whole converter frozen at ss_cold
   signoff/decisionpipe.toml ramp --corner C`` at commit 985d7fd, 38 and 40 CPU minutes). The codes now follow
   the ramp. They run from 4 to 57 and miss 8, 16, 30 to 32, 47, 48, 55 and 56, where the stage gains fall short:
   the search left stage two at gain code 255, the end of its trim, with its input common mode at 0.76 V.
-- **Still open:** at code 255 the window at ss_cold is 0.33 ns in the bench, and stage two's was 12 ps shorter than
-  the bench's at code 231, so by interpolation between the codes run, codes above about 240 leave less than the
-  0.35 ns of the plan. Listed under ramp_missing_codes and ramp_monotonic.
+- **Failed next:** at code 255 the window at ss_cold was 0.33 ns in the bench, and stage two's was 12 ps shorter
+  than the bench's at code 231, so codes above about 240 left less than the 0.35 ns of the plan.
+- **Fix:** tamp's ramp current is 8.8 times its replica, not 8. Tamp at code 255 is 1.475 ns at ss_cold against
+  1.555 ns, and the shortest window over every code is 0.398, 0.696 and 0.755 ns at ss_cold, tt and ff_hot
+  (``signoff sim signoff/decisionpipe.toml timing --corner C`` at commit 51bf458). Around code 128 the trim now
+  reaches -25.3 / +28.5 %, -21.4 / +24.4 % and -27.9 / +31.4 % at tt, ss_cold and ff_hot, with a largest step of
+  0.28, 0.25 and 0.30 % and none backward (scratch Tamp sweeps). The precharge_window row holds the shortest window
+  at 0.35 ns at every corner.
 
 Precharge lost where START ends the integration
 -----------------------------------------------
