@@ -20,10 +20,12 @@ circuit as it stands.
    * - R1
      - Precharging CS(k+1) during the phase in which stage k+1 reads it destroys the residue.
      - breaks the converter
-     - CS(k+1) is precharged, and DAC k reset, from the moment amplifier k+1 stops until its phase ends. tamp(k+1)
-       makes that window as NAND(START, DLY), so it follows the trimmed integration time.
-     - sine and ramp benches
-     - yes, sine at tt
+     - CS(k+1) is precharged, and DAC k reset, from the moment amplifier k+1 stops until the phase of stage k
+       rises, about 50 ps before amplifier k integrates again. A latch in tamp(k+1) holds PRE_B through the end of
+       its own phase, so a long trimmed integration shortens the window without closing it: at least 0.40 ns at
+       ss_cold over every gain code.
+     - timing bench, precharge_window; sine and ramp benches
+     - yes, every corner
    * - R2
      - With one threshold voltage the auxiliary pair sits in triode and loses its square law.
      - fails amp_linearity
@@ -91,8 +93,9 @@ circuit as it stands.
        trimmed.
      - fails residue_gain
      - The calibration engine is not built. Its rule: trim gains from stage one to five, reading comparator
-       k+1. The interim search chains the codes from stage one up: each stage is checked at the common mode that
-       the trimmed stage before it gives.
+       k+1. The interim search chains the codes from stage one up in the fixtures, each stage at the common mode
+       that the trimmed stage before it gives, and then settles all five in the whole converter, correcting each
+       code with the common mode that the corrected stage before it passes on.
      - residue bench (interim search); calibration bench
      - residue bench yes; engine not built
    * - S2
@@ -105,17 +108,19 @@ circuit as it stands.
      - A decision that resolves after the DAC edge gives DAC and align different bits.
      - missing codes
      - Held for the plan. One latch, closed at the DAC edge, feeds both. The near-threshold bench (comparator,
-       res_dac1 and align's first flip-flop, 1 to 30 uV after each previous decision, at ss_cold) found the DAC
-       and align in agreement in all 16 cases. Every one of them kept the previous decision (W4).
+       res_dac1 and align's first flip-flop, 1 to 30 uV after each previous decision, at ss_cold with the DAC edge
+       0.88 ns after its phase) found the DAC and align in agreement in all 16 cases, 4 of which kept the previous
+       decision (W4).
      - ``make decision`` (benches/extra.toml, outside CI)
      - yes, ss_cold
    * - S4
      - Comparators trimmed at the wrong common mode and not trimmed again after the gains.
      - fails comp_offset_trimmed
      - The engine is not built. Its rule: trim comparators again after the gains and before the last offsets.
-       The interim search trims each comparator at the common mode that the trimmed stage before it gives.
-     - calibration bench
-     - no, not built
+       The interim search trims the comparators again after the gains, at the common modes that the whole
+       converter gives its stages.
+     - every command bench's comparator trim; calibration bench
+     - interim search yes; engine not built
    * - V1
      - The whole converter cost 38 CPU minutes a microsecond, and the trim search ran six whole-pipeline
        staircases one after another.
@@ -224,9 +229,10 @@ circuit as it stands.
    * - W4
      - Inside the comparator's deadband its latch copies the previous decision.
      - margin
-     - Measured, not removed. On the drawn comparator the latch keeps the previous decision for every input up to
-       20 mV at ss_cold (2.9 mV on the schematic), 0.2 mV at tt and 0.08 mV at ff_hot, because the StrongARM
-       regenerates slowly where Vtn + |Vtp| nears 1.08 V. The deadband bench prints it once a corner for the
-       engine and the model; the comparator must get faster at ss_cold or the DAC edge later there. Still open.
+     - The StrongARM regenerates slowly where Vtn + |Vtp| nears 1.08 V, so clkgen's DAC edge waits at ss_cold for
+       a small latch that slows as the comparator does: 0.85 to 0.90 ns after the phase there, 0.49 ns at tt. On
+       the drawn comparator the latch keeps the previous decision up to 0.78 mV from the threshold at ss_cold,
+       0.23 mV at tt and 0.08 mV at ff_hot (20 mV at ss_cold before). The deadband bench prints it once a corner
+       for the engine and the model, which must not vote inside it.
      - deadband bench, deadband_mv; ``make decision``
      - yes
