@@ -33,7 +33,7 @@ check: test signoff
 # Outside CI: the shortest bench of each block at the crossed corners, results in build/crossed/
 crossed: setup
 	mkdir -p build/crossed
-	for corner in $(CROSSINGS); do for bench in comparator linearity residue align; do \
+	for corner in $(CROSSINGS); do for bench in timing deadband comparator steps linearity residue align; do \
 		signoff sim $(EXTRA) $$bench --corner $$corner > build/crossed/$$bench.$$corner.log 2>&1 || true; \
 		tail -n 3 build/crossed/$$bench.$$corner.log; done; done
 
