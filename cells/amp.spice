@@ -1,9 +1,9 @@
 .subckt amp INP INN OUTP OUTN CLKA PRE_B TA0 TA1 TA2 TA3 TA4 TA5 VREFP VDD VSS
 * INPUT PAIR
-XM1 D1 INP S1 VSS sg13_lv_nmos w=4.5u l=0.13u $ gm near 0.9 mS at 88 uA, so that gm*R reaches 1 with gain 2 near mid-code
-XM2 D2 INN S2 VSS sg13_lv_nmos w=4.5u l=0.13u $ matched to XM1
-XR1 S1 X VSS rppd w=2u l=8.5u $ about 1.1 kohm, gm*R of 1.04 at tt
-XR2 S2 X VSS rppd w=2u l=8.5u $ matched to XR1
+XM1 D1 INP S1 VSS sg13_lv_nmos w=5.85u l=0.13u $ 1.3 times the 4.5 um pair, as in amp_lin, so that stage four reaches gain 2 at ss_cold
+XM2 D2 INN S2 VSS sg13_lv_nmos w=5.85u l=0.13u $ matched to XM1
+XR1 S1 X VSS rppd w=2.6u l=8.5u $ about 870 ohm, keeps gm*R near 1 with the wider pair
+XR2 S2 X VSS rppd w=2.6u l=8.5u $ matched to XR1
 
 * OUTPUT SWITCHES
 * They open the drains while the tail is off, so that a precharged input cannot join the two sides of the held output.
@@ -14,7 +14,7 @@ XMC2 OUTN CLKA D2 VSS sg13_lv_nmos w=6u l=0.13u $ matched to XMC1
 * Always on, with its gate on VREFP so that it stays saturated and the drop depends little on the input common mode.
 * The output switches alone start and stop the integration, so the internal nodes discharge to VSS between
 * integrations and every integration starts from the same state.
-XMT X VREFP VSS VSS sg13_lv_nmos w=2.3u l=0.2u $ 175 uA, a 0.45 V drop at gain 2 and tt
+XMT X VREFP VSS VSS sg13_lv_nmos w=2.99u l=0.2u $ 234 uA, scaled with the pair to keep a 0.45 V drop at gain 2 and tt
 
 * PRECHARGE
 XP1 OUTP PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ 400 ohm, settles 180 fF from 0.6 V to 1 mV in 0.5 ns

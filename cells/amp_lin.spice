@@ -1,9 +1,9 @@
 .subckt amp_lin INP INN OUTP OUTN CLKA CLKX CLKXB PRE_B TA0 TA1 TA2 TA3 TA4 TA5 VREFP VREFN VDD VSS
 * INPUT PAIR
-XM1 D1 INP S1 VSS sg13_lv_nmos w=1.9u l=0.2u $ gm/Id near 10 at 0.9 V input, gain 2 near 1.05 ns into 160 fF
-XM2 D2 INN S2 VSS sg13_lv_nmos w=1.9u l=0.2u $ matched to XM1
-XR1 S1 X VSS rppd w=1u l=2.5u $ about 710 ohm, gm*R near 0.4, with the tail it sets the 0.40 V drop at gain 2
-XR2 S2 X VSS rppd w=1u l=2.5u $ matched to XR1
+XM1 D1 INP S1 VSS sg13_lv_nmos w=2.47u l=0.2u $ gm/Id near 10 at 0.9 V input; 1.3 times the 1.9 um pair, so that stage two reaches gain 2 at ss_cold
+XM2 D2 INN S2 VSS sg13_lv_nmos w=2.47u l=0.2u $ matched to XM1
+XR1 S1 X VSS rppd w=1.3u l=2.5u $ about 550 ohm, keeps gm*R near 0.4 with the wider pair
+XR2 S2 X VSS rppd w=1.3u l=2.5u $ matched to XR1
 
 * OUTPUT SWITCHES
 * They open the drains while the tail is off, so that a precharged input cannot join the two sides of the held output.
@@ -14,11 +14,11 @@ XMC2 OUTN CLKA D2 VSS sg13_lv_nmos w=6u l=0.13u $ matched to XMC1
 * Always on, with its gate on VREFP so that it stays saturated and the drop depends little on the input common mode.
 * The output switches alone start and stop the integration, so the internal nodes discharge to VSS between
 * integrations and every integration starts from the same state.
-XMT X VREFP VSS VSS sg13_lv_nmos w=1.8u l=0.3u $ most of the current, sets the 0.40 V drop at tt
+XMT X VREFP VSS VSS sg13_lv_nmos w=2.34u l=0.3u $ most of the current, scaled with the pair to keep the 0.40 V drop at gain 2
 
 * AUXILIARY PAIR
-XMA1 X G1 VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ square-law current that cancels the pair's compression
-XMA2 X G2 VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ matched to XMA1
+XMA1 X G1 VSS VSS sg13_lv_nmos w=3.25u l=0.13u $ square-law current that cancels the pair's compression, scaled with the pair
+XMA2 X G2 VSS VSS sg13_lv_nmos w=3.25u l=0.13u $ matched to XMA1
 
 * LEVEL SHIFT
 * The gates follow the inputs through the switches while the amplifier waits, and drop by about 0.4 V when the plate
@@ -27,11 +27,11 @@ XTN1 INP CLKXB G1 VSS sg13_lv_nmos w=2u l=0.13u $ low half of the input range; 0
 XTP1 INP CLKX G1 VDD sg13_lv_pmos w=2u l=0.13u $ passes the precharge level
 XTN2 INN CLKXB G2 VSS sg13_lv_nmos w=2u l=0.13u $ matched to XTN1
 XTP2 INN CLKX G2 VDD sg13_lv_pmos w=2u l=0.13u $ matched to XTP1
-XCS1 G1 PLATE cap_cmim w=2.3u l=2.3u $ 8.3 fF against about 6 fF of gate, 0.46 V of shift
-XCS2 G2 PLATE cap_cmim w=2.3u l=2.3u $ matched to XCS1
+XCS1 G1 PLATE cap_cmim w=2.62u l=2.62u $ 10.7 fF, 1.3 times the area with the auxiliary gate, so the shift stays
+XCS2 G2 PLATE cap_cmim w=2.62u l=2.62u $ matched to XCS1
 XPP1 PLATE VSS cparasitic c=0.6f $ plate and wiring to substrate
-XPD PLATE CLKX VREFP VDD sg13_lv_pmos w=0.5u l=0.13u $ plate driver, 12 fF load
-XND PLATE CLKX VREFN VSS sg13_lv_nmos w=0.5u l=0.13u $ plate driver, 12 fF load
+XPD PLATE CLKX VREFP VDD sg13_lv_pmos w=0.5u l=0.13u $ plate driver, 15 fF load
+XND PLATE CLKX VREFN VSS sg13_lv_nmos w=0.5u l=0.13u $ plate driver, 15 fF load
 
 * PRECHARGE
 XP1 OUTP PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ 400 ohm, settles 180 fF from 0.6 V to 1 mV in 0.5 ns

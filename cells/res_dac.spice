@@ -145,12 +145,12 @@ XEQ TOPP PRL TOPN VDD sg13_lv_pmos w=8u l=0.13u $ works near VDD only, 8 um leav
 * (2.1 um capacitors, 2 um auxiliary gates), D1 against D2 moved from +0.4 % at tt to +0.8 % at ss_cold.
 XLSP1 TOPP VSS GLP VDD sg13_lv_pmos w=2u l=0.13u $ as XTP1 of amp_lin
 XLSP2 TOPP VDD GLP VSS sg13_lv_nmos w=2u l=0.13u $ as XTN1
-XLSP3 GLP PLR cap_cmim w=2.3u l=2.3u $ as XCS1
-XLSP4 VSS GLP VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ as the auxiliary gate XMA1
+XLSP3 GLP PLR cap_cmim w=2.62u l=2.62u $ as XCS1
+XLSP4 VSS GLP VSS VSS sg13_lv_nmos w=3.25u l=0.13u $ as the auxiliary gate XMA1
 XLSN1 TOPN VSS GLN VDD sg13_lv_pmos w=2u l=0.13u $ as XLSP1
 XLSN2 TOPN VDD GLN VSS sg13_lv_nmos w=2u l=0.13u $ as XLSP2
-XLSN3 GLN PLR cap_cmim w=2.3u l=2.3u $ as XLSP3
-XLSN4 VSS GLN VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ as XLSP4
+XLSN3 GLN PLR cap_cmim w=2.62u l=2.62u $ as XLSP3
+XLSN4 VSS GLN VSS VSS sg13_lv_nmos w=3.25u l=0.13u $ as XLSP4
 XLSD1 PLR VSS VREFP VDD sg13_lv_pmos w=0.5u l=0.13u $ as the plate driver XPD, on while the amplifier waits
 XLSD2 PLR VSS VREFN VSS sg13_lv_nmos w=0.5u l=0.13u $ as XND, off
 XLSW PLR VSS cparasitic c=0.6f $ as XPP1

@@ -139,10 +139,10 @@ XZSN TOPP ZEROB TOPN VSS sg13_lv_nmos w=2u l=0.13u $ carries the short near 0.6 
 XEQ TOPP PRL TOPN VDD sg13_lv_pmos w=8u l=0.13u $ works near VDD only, 8 um leaves 0.1 mV of the kick at ss_cold
 
 * INPUT PAIR MAKE-UP
-* CS(2) is loaded by amp_lin's input pair (1.9 um by 0.2 um) where CS(3) to CS(6) see amp's (4.5 um by 0.13 um). A gate
-* makes up the difference, so that D1 follows the other steps over the MOS corners as the pair itself does.
-XPAIRP VSS TOPP VSS VSS sg13_lv_nmos w=1.75u l=0.13u $ 2 um left D1 0.3 % below D2 at every corner
-XPAIRN VSS TOPN VSS VSS sg13_lv_nmos w=1.75u l=0.13u $ as XPAIRP
+* CS(2) is loaded by amp_lin's input pair (2.47 um by 0.2 um) where CS(3) to CS(6) see amp's (5.85 um by 0.13 um). A
+* gate makes up the difference, so that D1 follows the other steps over the MOS corners as the pair itself does.
+XPAIRP VSS TOPP VSS VSS sg13_lv_nmos w=2.3u l=0.13u $ D1 within 0.04 % of D2 at every corner, follows the pairs' 1.3 scale
+XPAIRN VSS TOPN VSS VSS sg13_lv_nmos w=2.3u l=0.13u $ as XPAIRP
 
 * CAPACITORS
 * One unit makes every switched part: two a half and one each side of a common-mode pair, so that the test level is
