@@ -34,7 +34,10 @@ SECANT_SPREAD = 2.0
 CONVERTER_SAMPLES = 32
 CONVERTER_SEGMENT = 8
 CONVERTER_SPAN = 0.31
-CONVERTER_ROUNDS = 3
+CONVERTER_ROUNDS = 4
+# A stage this close to gain 2 keeps its codes in the next round while the stages before it keep theirs, because at
+# ss_cold a correction moves the common mode, and with it the gain, of every stage after it.
+CONVERTER_KEEP = 5e-3
 # At trtol 20, where the ramp and the sine run, the stage gains moved by up to 1.2 % against trtol 1; at trtol 3 by
 # 0.1 % at most, for three quarters of the cost.
 CONVERTER_RUN = ".option reltol=1e-3 trtol=3"
@@ -307,10 +310,14 @@ def converter_codes(figures, checks, trims, times, vdd):
     """Codes corrected from one round in the converter, from stage one up. Each gain is taken as proportional to
     the integration time, and as moving with its input common mode at its probes' slope. The common mode that a
     stage passes on moves with its common-mode gain and with its drop below VDD, which is taken as proportional to
-    the integration time."""
+    the integration time. A stage within CONVERTER_KEEP whose input common mode does not move keeps its codes."""
     gains, offsets = [], []
     shift = 0.0
     for item, found, code, trim in zip(figures, checks, trims.gain, trims.offset):
+        if shift == 0.0 and abs(found.gain / TARGET - 1) <= CONVERTER_KEEP:
+            gains.append(code)
+            offsets.append(trim)
+            continue
         (low, high), (gain_low, gain_high) = item.commons, item.gain
         slope = (gain_high - gain_low) / (high - low) / ((gain_high + gain_low) / 2) if high != low else 0.0
         common_gain = (item.output_common[1] - item.output_common[0]) / (high - low) if high != low else 0.0

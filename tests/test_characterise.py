@@ -198,3 +198,14 @@ def test_phase_starts_fail_where_a_phase_stops():
     pb[time > bench.sample_time(1)] = 0.0
     with pytest.raises(BenchError, match="no phase of stage 4"):
         convert.phase_starts(time, pa, pb, 3, 0.6)
+
+
+def test_converter_codes_keep_a_settled_stage_until_one_before_it_moves():
+    trims = bench.Trims(gain=[128] * 5, offset=[24] * 5)
+    gains = [2.004, 2.003, 1.9, 2.004, 2.0]
+    checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9) for gain in gains]
+    found = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2)
+    assert found.gain[:2] == [128, 128]
+    assert found.gain[2] > 128
+    # Stage three's longer integration lowers stage four's input common mode, so stage four is corrected too.
+    assert found.gain[3] > 128
