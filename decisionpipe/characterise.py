@@ -249,6 +249,8 @@ class Check:
     output_common: float
     input_common: float = float("nan")
     decisions: int = 2
+    common_slope: float = 0.0
+    common_gain: float = 0.0
 
 
 def check_one(context, k, code, trim, common, span, name):
@@ -272,24 +274,41 @@ def converter_levels(count=CONVERTER_SAMPLES, span=CONVERTER_SPAN):
     return [span * (2 * ((0.3 + n * 0.6180339887) % 1.0) - 1) for n in range(count)]
 
 
+def conversion_fit(record, common_term):
+    """One stage's transfer in conversion, V(k+1) = G V + b V (cm - mean cm) + c V^3 - s D + O, with the common-mode
+    term where `common_term` is set, and without the step where the stage took one decision on every sample. Gives
+    G, O, c, D (None without the step) and b / G, the relative change of gain per volt of input common mode."""
+    held, sign = record.held, 2 * record.decided - 1
+    columns = [held, np.ones(len(held)), held ** 3]
+    if len(set(sign)) > 1:
+        columns.append(-sign)
+    if common_term:
+        columns.append(held * (record.input_common - np.mean(record.input_common)))
+    solution, *_ = np.linalg.lstsq(np.column_stack(columns), record.residue, rcond=None)
+    gain, offset, cubic = solution[:3]
+    step = solution[3] if len(set(sign)) > 1 else None
+    return gain, offset, cubic, step, (solution[-1] / gain if common_term else 0.0)
+
+
 def stage_checks(inputs, commons, decided):
     """Every stage's figures from the inputs that the converter held, sample by sample: the best-line gain over
-    +-span, with span the DAC step of the stage before it (its own for stage one). A stage that took one decision on
-    every sample has no DAC step to fit; its gain is fitted without one, and the span stays."""
+    +-span, with span the DAC step of the stage before it (its own for stage one). From stage two on, each stage's
+    input common mode moves with the signal by up to about 0.1 V and its gain with it, so the gain is taken at its
+    mean input common mode, with that dependence fitted apart; stage one's input common mode is the bench's. The
+    output common mode is fitted against the input's, beside the square of the input, for its common-mode gain."""
     found = []
     span = None
     for k in range(STAGES):
         record = stage.Record(inputs[:, k], inputs[:, k + 1], decided[:, k], commons[:, k], commons[:, k + 1])
-        decisions = len(set(record.decided))
-        if decisions > 1:
-            (gain,), (offset,), cubic, step = fit(record, [0] * len(record.held))
-        else:
-            matrix = np.column_stack([record.held, np.ones(len(record.held)), record.held ** 3])
-            (gain, offset, cubic), *_ = np.linalg.lstsq(matrix, record.residue, rcond=None)
-            step = span if span is not None else FULL_SCALE
+        gain, offset, cubic, step, slope = conversion_fit(record, k > 0)
+        step = step if step is not None else (span if span is not None else FULL_SCALE)
         span = step if span is None else span
+        moved = record.input_common - np.mean(record.input_common)
+        matrix = np.column_stack([np.ones(len(moved)), moved, record.held ** 2])
+        (_, common_gain, _), *_ = np.linalg.lstsq(matrix, record.output_common, rcond=None)
         found.append(Check(best_line_gain(gain, cubic, span), float(offset), float(step),
-                           float(np.mean(commons[:, k + 1])), float(np.mean(commons[:, k])), decisions))
+                           float(np.mean(commons[:, k + 1])), float(np.mean(commons[:, k])),
+                           len(set(record.decided)), float(slope), float(common_gain) if k > 0 else 0.0))
         span = step
     return found
 
@@ -308,9 +327,10 @@ def settled(checks):
 
 def converter_codes(figures, checks, trims, times, vdd):
     """Codes corrected from one round in the converter, from stage one up. Each gain is taken as proportional to
-    the integration time, and as moving with its input common mode at its probes' slope. The common mode that a
-    stage passes on moves with its common-mode gain and with its drop below VDD, which is taken as proportional to
-    the integration time. A stage within CONVERTER_KEEP whose input common mode does not move keeps its codes."""
+    the integration time, and as moving with its input common mode at the slope that the round itself shows. The
+    common mode that a stage passes on moves with its common-mode gain in the round and with its drop below VDD,
+    which is taken as proportional to the integration time. A stage within CONVERTER_KEEP whose input common mode
+    does not move keeps its codes."""
     gains, offsets = [], []
     shift = 0.0
     for item, found, code, trim in zip(figures, checks, trims.gain, trims.offset):
@@ -318,9 +338,7 @@ def converter_codes(figures, checks, trims, times, vdd):
             gains.append(code)
             offsets.append(trim)
             continue
-        (low, high), (gain_low, gain_high) = item.commons, item.gain
-        slope = (gain_high - gain_low) / (high - low) / ((gain_high + gain_low) / 2) if high != low else 0.0
-        common_gain = (item.output_common[1] - item.output_common[0]) / (high - low) if high != low else 0.0
+        slope, common_gain = found.common_slope, found.common_gain
         predict = found.gain * (1 + slope * shift) * times / times[code]
         new = int(np.argmin(np.abs(predict - TARGET)))
         per_code = item.offset_per_code * times[code] / times[TG_PROBE]

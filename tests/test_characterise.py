@@ -166,12 +166,28 @@ def test_converter_codes_move_a_low_stage_up_and_a_high_one_down():
 
 
 def test_converter_codes_follow_the_common_mode_that_stage_one_moves():
-    # A longer integration in stage one lowers stage two's input common mode, where its gain is lower.
+    # A longer integration in stage one lowers stage two's input common mode, where its gain is lower, and a
+    # stage whose gain falls as its common mode rises moves the other way.
     trims = bench.Trims(gain=[128] * 5, offset=[24] * 5)
     gains = [1.9, 2.0, 2.0, 2.0, 2.0]
-    checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9) for gain in gains]
-    found = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2)
-    assert found.gain[1] > 128
+    for slope, moved in ((1.5, 1), (-1.5, -1)):
+        checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9, common_slope=slope) for gain in gains]
+        found = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2)
+        assert np.sign(found.gain[1] - 128) == moved
+
+
+def test_stage_checks_take_the_gain_at_the_mean_common_mode():
+    # Stage two's gain rises 1.5 per volt of input common mode about its mean; its best line there is 2.
+    levels = np.array(characterise.converter_levels(32, 0.15))
+    inputs, commons, decided = pipeline_record([2.0] * 5, levels)
+    commons[:, 1] = 0.85 + 0.05 * np.cos(7 * np.arange(32))
+    moved = commons[:, 1] - commons[:, 1].mean()
+    sign = 2 * decided[:, 1] - 1
+    inputs[:, 2] = 2.0 * inputs[:, 1] * (1 + 1.5 * moved) - sign * 0.32
+    found = characterise.stage_checks(inputs, commons, decided)
+    assert found[1].gain == pytest.approx(2.0, rel=1e-9)
+    assert found[1].common_slope == pytest.approx(1.5, rel=1e-9)
+    assert found[0].common_slope == 0.0
 
 
 # PHASES IN THE CONVERTER
@@ -203,7 +219,7 @@ def test_phase_starts_fail_where_a_phase_stops():
 def test_converter_codes_keep_a_settled_stage_until_one_before_it_moves():
     trims = bench.Trims(gain=[128] * 5, offset=[24] * 5)
     gains = [2.004, 2.003, 1.9, 2.004, 2.0]
-    checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9) for gain in gains]
+    checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9, common_slope=1.5) for gain in gains]
     found = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2)
     assert found.gain[:2] == [128, 128]
     assert found.gain[2] > 128
