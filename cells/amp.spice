@@ -7,8 +7,8 @@ XR2 S2 X VSS rppd w=2.6u l=8.5u $ matched to XR1
 
 * OUTPUT SWITCHES
 * They open the drains while the tail is off, so that a precharged input cannot join the two sides of the held output.
-XMC1 OUTP CLKA D1 VSS sg13_lv_nmos w=6u l=0.13u $ cascode while on, keeps the input drain near 0.57 V
-XMC2 OUTN CLKA D2 VSS sg13_lv_nmos w=6u l=0.13u $ matched to XMC1
+XMC1 D1 CLKA OUTP VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ cascode while on, keeps the input device saturated at full scale; the inner diffusion of two fingers faces D1
+XMC2 D2 CLKA OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ matched to XMC1
 
 * TAIL
 * Always on, with its gate on VREFP so that it stays saturated and the drop depends little on the input common mode.

@@ -74,8 +74,8 @@ XN15 CLKXB START run_mid VSS sg13_lv_nmos w=3u l=0.13u $ CLKA rises two gates af
 XN16 run_mid stop_b VSS VSS sg13_lv_nmos w=3u l=0.13u $ stack matched to the START device
 XP8 CLKXB START VDD VDD sg13_lv_pmos w=3u l=0.13u $ ends CLKA when START falls
 XP9 CLKXB stop_b VDD VDD sg13_lv_pmos w=5u l=0.13u $ stop edge of CLKA, CLKX and PRE_B
-XN17 CLKA CLKXB VSS VSS sg13_lv_nmos w=2.5u l=0.13u $ fall under 50 ps into 5 fF, still 41 ps into the 15 fF of two 4 um cascodes
-XP10 CLKA CLKXB VDD VDD sg13_lv_pmos w=5u l=0.13u $ rise under 50 ps into 5 fF, still 40 ps into 15 fF
+XN17 CLKA CLKXB VSS VSS sg13_lv_nmos w=6.5u l=0.13u $ sized with the two 16 um output switches, so that CLKA keeps its lag behind CLKXB
+XP10 CLKA CLKXB VDD VDD sg13_lv_pmos w=13u l=0.13u $ twice XN17
 XN18 CLKX CLKXB VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ fall under 50 ps into 4 fF
 XP11 CLKX CLKXB VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ rise under 50 ps into 4 fF
 
