@@ -38,6 +38,11 @@ CONVERTER_ROUNDS = 4
 # A stage this close to gain 2 keeps its codes in the next round while the stages before it keep theirs, because at
 # ss_cold a correction moves the common mode, and with it the gain, of every stage after it.
 CONVERTER_KEEP = 5e-3
+# Where a stage's code moved by at least this much of Tamp since the round before, its gain's power of Tamp is taken
+# from the two rounds, within the bounds below. At ss_cold stage one's gain moved twice as much as Tamp, and at tt
+# half as much, so a proportional correction swung or crept.
+SECANT_SHORTEST = 0.01
+POWER_BOUNDS = (0.5, 2.5)
 # At trtol 20, where the ramp and the sine run, the stage gains moved by up to 1.2 % against trtol 1; at trtol 3 by
 # 0.1 % at most, for three quarters of the cost.
 CONVERTER_RUN = ".option reltol=1e-3 trtol=3"
@@ -325,21 +330,39 @@ def settled(checks):
     return all(abs(item.gain / TARGET - 1) <= GAIN_SETTLED for item in checks)
 
 
-def converter_codes(figures, checks, trims, times, vdd):
-    """Codes corrected from one round in the converter, from stage one up. Each gain is taken as proportional to
-    the integration time, and as moving with its input common mode at the slope that the round itself shows. The
-    common mode that a stage passes on moves with its common-mode gain in the round and with its drop below VDD,
-    which is taken as proportional to the integration time. A stage within CONVERTER_KEEP whose input common mode
-    does not move keeps its codes."""
+def tamp_power(found, earlier, code, earlier_code, times):
+    """The power of Tamp that a stage's gain followed between two rounds, with the earlier gain moved to this
+    round's input common mode; 1 where the code barely moved."""
+    if earlier is None or found.gain <= 0 or earlier.gain <= 0:
+        return 1.0
+    moved = np.log(times[code] / times[earlier_code])
+    if abs(moved) < SECANT_SHORTEST:
+        return 1.0
+    earlier_gain = earlier.gain * (1 + found.common_slope * (found.input_common - earlier.input_common))
+    if earlier_gain <= 0:
+        return 1.0
+    return float(np.clip(np.log(found.gain / earlier_gain) / moved, *POWER_BOUNDS))
+
+
+def converter_codes(figures, checks, trims, times, vdd, earlier=None):
+    """Codes corrected from one round in the converter, from stage one up. Each gain is taken as a power of the
+    integration time, proportional unless the round before (`earlier`, its trims and checks) shows another, and as
+    moving with its input common mode at the slope that the round itself shows. The common mode that a stage
+    passes on moves with its common-mode gain in the round and with its drop below VDD, which is taken as
+    proportional to the integration time. A stage within CONVERTER_KEEP whose input common mode does not move keeps
+    its codes."""
     gains, offsets = [], []
     shift = 0.0
-    for item, found, code, trim in zip(figures, checks, trims.gain, trims.offset):
+    before = zip(earlier[0].gain, earlier[1]) if earlier else [(None, None)] * len(checks)
+    for item, found, code, trim, (earlier_code, earlier_found) in zip(figures, checks, trims.gain, trims.offset,
+                                                                       before):
         if shift == 0.0 and abs(found.gain / TARGET - 1) <= CONVERTER_KEEP:
             gains.append(code)
             offsets.append(trim)
             continue
         slope, common_gain = found.common_slope, found.common_gain
-        predict = found.gain * (1 + slope * shift) * times / times[code]
+        power = tamp_power(found, earlier_found, code, earlier_code, times)
+        predict = found.gain * (1 + slope * shift) * (times / times[code]) ** power
         new = int(np.argmin(np.abs(predict - TARGET)))
         per_code = item.offset_per_code * times[code] / times[TG_PROBE]
         gains.append(new)
@@ -359,7 +382,8 @@ def converter_trim(context, trims, figures, times):
         history.append((trims, checks, round_))
         if settled(checks) or round_ == CONVERTER_ROUNDS:
             break
-        corrected = converter_codes(figures, checks, trims, times, context.vdd)
+        corrected = converter_codes(figures, checks, trims, times, context.vdd,
+                                    history[-2][:2] if len(history) > 1 else None)
         if corrected == trims:
             break
         trims = corrected

@@ -733,3 +733,42 @@ Converter read halfway through an integration
 - **Fix:** each input is read 20 ps before its own phase rises on the pipeline's PA or PB, after the amplifier
   before it has stopped and before its comparator kicks it back, and each decision 0.1 ns before the next phase
   rises.
+
+Stage two short of gain 2 in the converter at ss_cold
+-----------------------------------------------------
+
+- **Failed:** in the whole converter at ss_cold no gain code brought stage two near 2. Codes up to 144 left it at
+  1.62 to 1.72, and from 176 on CS(2) fell to a common mode of 0 to 0.56 V and the converter froze (scratch runs
+  of adc_top on a staircase of held inputs over +-0.3 V, on the cells before commit af4dc07). Stage five stopped
+  converting at TG5 = 144. The residue bench read 0.20 % at the same corner, because each fixture loads CS(k)
+  from a bench switch, with the next tamp at code 128 on tt clocks.
+- **Cause:** the precharge of CS(k) starts when CLKAk falls and ends with its phase, so a longer Tamp leaves less
+  of it. At ss_cold CLKA2 fell 0.38, 0.19 and 0.11 ns before PB at TG2 = 128, 200 and 231, and CS(2) started
+  amplifier one's phase at 1.13, 0.98 and 0.24 V. A higher code lowered stage two's own input common mode and
+  with it its gain, by about 13 % per 0.1 V.
+- **Fix:** tamp holds the precharge until the phase of the stage before rises (see "Whole converter frozen at
+  ss_cold"), and every amplifier is 1.3 times wider at the same overdrive and gm*R (pair, tail, degeneration,
+  auxiliary pair and shift capacitors, commit af4dc07), so that gain 2 comes at a shorter Tamp. tamp's ramp
+  current is 8.8 times its replica, which keeps a 0.35 ns window at code 255. The trim search ends in the whole
+  converter: each round takes every stage's gain at its mean input common mode, with its common-mode slope and
+  common-mode gain fitted in the same round, and corrects the codes of the stages that are more than 0.5 % out.
+  The residue bench reports these converter gains as rows converter_gain_1 to 5, and the timing bench holds the
+  shortest window as the precharge_window row. In the CI run of commit 7d91536 residue_gain, every converter
+  gain row and precharge_window passed at tt, ss_cold and ff_hot.
+
+Linearity lost with the wider amplifiers
+----------------------------------------
+
+- **Failed:** after the scale-up amp_linearity read 7.70 mV at ss_cold (3.91 to 7.70 mV over the corners), and
+  the sine at tt gave 30.55 dB against 33.67 dB before (CI run of commit 7d91536).
+- **Cause:** the 6 um output switches carried 1.3 times the current, so their larger Vgs pulled the input
+  device's drain down into triode at full scale. The residue error stays under 1 mV up to 280 mV of input at tt
+  and then falls by 2 to 3 mV within the last 40 mV, a hard limit rather than a smooth cubic.
+- **Fix:** the output switches are 16 um in two fingers, with the inner diffusion on the input device's drain,
+  so that the input drain keeps the junction of a single 8 um finger, and tamp's CLKA driver grows with them
+  (6.5 and 13 um), so that PRE_B still falls 24 to 36 ps after CLKA. Stage one's deviation is 1.93, 4.63 and
+  2.48 mV at tt, ss_cold and ff_hot (``signoff sim signoff/decisionpipe.toml linearity --corner C`` on the cells
+  of commit 4fbd635, about 12 CPU minutes a corner), and the shortest precharge window 0.364 ns at ss_cold.
+- **Tried:** 12 um in two fingers with the outer diffusions on the input drain gave 2.68, 5.78 and 3.27 mV, and
+  16 um the same way 4.79 mV at ss_cold. 20 um in four fingers gave 4.47 mV at ss_cold, but its load left the
+  shortest window at 0.352 ns there (scratch copies of the project through the same benches).

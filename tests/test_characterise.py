@@ -225,3 +225,27 @@ def test_converter_codes_keep_a_settled_stage_until_one_before_it_moves():
     assert found.gain[2] > 128
     # Stage three's longer integration lowers stage four's input common mode, so stage four is corrected too.
     assert found.gain[3] > 128
+
+
+def test_converter_codes_take_the_power_of_tamp_from_the_round_before():
+    # Stage one went from 1.95 at code 128 to 2.05 at a code whose Tamp is 2.5 % longer: twice the proportional move,
+    # so it steps back by about half of that length, not by all of it.
+    longer = int(np.argmin(np.abs(TIMES / TIMES[128] - 1.025)))
+    earlier_trims = bench.Trims(gain=[128] * 5, offset=[24] * 5)
+    trims = bench.Trims(gain=[longer] + [128] * 4, offset=[24] * 5)
+    ratio = TIMES[longer] / TIMES[128]
+    gain = 1.95 * ratio ** 2
+    earlier = [characterise.Check(1.95, 0.0, 0.32, 0.85, 0.9)] + [characterise.Check(2.0, 0.0, 0.32, 0.85, 0.9)] * 4
+    checks = [characterise.Check(gain, 0.0, 0.32, 0.85, 0.9)] + earlier[1:]
+    found = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2, (earlier_trims, earlier))
+    assert found.gain[0] == int(np.argmin(np.abs(gain * (TIMES / TIMES[longer]) ** 2 - 2.0)))
+    proportional = characterise.converter_codes([FIGURE] * 5, checks, trims, TIMES, 1.2)
+    assert 128 < found.gain[0] < longer
+    assert proportional.gain[0] < found.gain[0]
+
+
+def test_tamp_power_stays_proportional_where_the_code_barely_moved():
+    earlier = characterise.Check(1.95, 0.0, 0.32, 0.85, 0.9)
+    found = characterise.Check(2.05, 0.0, 0.32, 0.85, 0.9)
+    assert characterise.tamp_power(found, earlier, 129, 128, TIMES) == 1.0
+    assert characterise.tamp_power(found, None, 200, 128, TIMES) == 1.0
