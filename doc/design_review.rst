@@ -151,10 +151,10 @@ circuit as it stands.
      - amp_linearity at 4.62 mV against 5 mV on the schematic.
      - margin
      - amp_lin resized (more degeneration, tail and cascode), tamp made to track the amplifiers so that stage one
-       reaches gain 2 at ss_cold, and the level-shift switches widened: 0.70, 3.73 and 1.67 mV at tt, ss_cold and
-       ff_hot on the schematic with the fixtures at trtol 1 (CI run of commit 5af7c60), and 1.89, 3.48 and
-       2.67 mV with amp_lin drawn and extracted on its branch before that change. The 3.5 mV aim misses at
-       ss_cold.
+       reaches gain 2 at ss_cold, and the level-shift switches widened. With the amplifiers 1.3 times wider the
+       output switches are 16 um in two fingers: 1.93, 4.63 and 2.48 mV at tt, ss_cold and ff_hot on the
+       schematic (linearity bench on the cells of commit 4fbd635). The 3.5 mV aim misses at ss_cold, and the
+       crossed corners ff_hot_low and ss_cold_bcs miss the limit (listed).
      - linearity bench at every corner
      - yes
    * - V4
