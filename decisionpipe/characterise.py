@@ -40,7 +40,7 @@ CONVERTER_ROUNDS = 4
 CONVERTER_KEEP = 5e-3
 # Where a stage's code moved by at least this much of Tamp since the round before, its gain's power of Tamp is taken
 # from the two rounds, within the bounds below. At ss_cold stage one's gain moved twice as much as Tamp, and at tt
-# half as much, so a proportional correction swung or crept.
+# about half as much, so a proportional correction swung or crept.
 SECANT_SHORTEST = 0.01
 POWER_BOUNDS = (0.5, 2.5)
 # At trtol 20, where the ramp and the sine run, the stage gains moved by up to 1.2 % against trtol 1; at trtol 3 by

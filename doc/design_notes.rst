@@ -760,7 +760,8 @@ Linearity lost with the wider amplifiers
 ----------------------------------------
 
 - **Failed:** after the scale-up amp_linearity read 7.70 mV at ss_cold (3.91 to 7.70 mV over the corners), and
-  the sine at tt gave 30.55 dB against 33.67 dB before (CI run of commit 7d91536).
+  the sine at tt gave 30.55 dB against 33.67 dB before (CI run of commit 7d91536). The SNDR had another cause,
+  see "Converter short of full scale".
 - **Cause:** the 6 um output switches carried 1.3 times the current, so their larger Vgs pulled the input
   device's drain down into triode at full scale. The residue error stays under 1 mV up to 280 mV of input at tt
   and then falls by 2 to 3 mV within the last 40 mV, a hard limit rather than a smooth cubic.
@@ -772,3 +773,28 @@ Linearity lost with the wider amplifiers
 - **Tried:** 12 um in two fingers with the outer diffusions on the input drain gave 2.68, 5.78 and 3.27 mV, and
   16 um the same way 4.79 mV at ss_cold. 20 um in four fingers gave 4.47 mV at ss_cold, but its load left the
   shortest window at 0.352 ns there (scratch copies of the project through the same benches).
+
+Converter short of full scale
+-----------------------------
+
+- **Failed:** with the output switches mended the sine at tt still gave 30.70 dB (``signoff sim
+  signoff/decisionpipe.toml sine --corner tt`` at commit 4fbd635, 76 CPU minutes). The codes clip at 0 and 63,
+  and a sine fitted to them runs from -1.0 to 64.5 codes with 0.68 LSB rms of error.
+- **Cause:** the DAC step, and with it the converter's input range, fell to 293 mV at tt in the steps bench and
+  290 mV in conversion (residue bench), because the 1.3 times wider amplifiers and their 16 um output switches
+  added gate and junction load to every CS(k). The 0.31 V sine then overdrives the converter by about 7 %.
+- **Fix:** the residue DAC units are 3.85 um in every stage, against 3.45 um. The steps are 320.8 mV at tt and
+  within 0.04 % of each other (``signoff sim signoff/decisionpipe.toml steps --corner tt`` at commit 55f15b5).
+  The drawn sampler's test step did not grow with them and is listed.
+
+Stage one swinging about gain 2 in the converter rounds
+-------------------------------------------------------
+
+- **Failed:** at ss_cold the converter rounds left stage one at -1.43, +1.16, -1.13 and +1.23 % from gain 2 in
+  rounds one to four, and residue_gain read 1.13 % (``signoff sim signoff/decisionpipe.toml residue --corner
+  ss_cold`` at commit 4fbd635). At tt stage one crept from +1.01 to +0.51 and +0.09 %.
+- **Cause:** each round took every gain as proportional to Tamp, but stage one's gain moved about twice as much as
+  Tamp at ss_cold and about half as much at tt. Why the power differs between the corners has not been analysed.
+- **Fix:** from the second round on, each stage's gain is taken as the power of Tamp that its last two rounds
+  show, with the earlier gain moved to the present input common mode, within 0.5 to 2.5, where its code moved by
+  at least 1 % of Tamp.
