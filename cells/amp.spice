@@ -17,7 +17,7 @@ XMC2 D2 CLKA OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ matched to XMC1
 XMT X VREFP VSS VSS sg13_lv_nmos w=2.99u l=0.2u $ 234 uA, scaled with the pair to keep a 0.45 V drop at gain 2 and tt
 
 * PRECHARGE
-XP1 OUTP PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ 400 ohm, settles 180 fF from 0.6 V to 1 mV in 0.5 ns
+XP1 OUTP PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ 400 ohm, settles 210 fF from 0.6 V to 1 mV in 0.54 ns
 XP2 OUTN PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ matched to XP1
 
 * OFFSET TRIM

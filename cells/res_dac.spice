@@ -157,7 +157,7 @@ XLSW PLR VSS cparasitic c=0.6f $ as XPP1
 
 * CAPACITORS
 * One unit makes every switched part: two a half and one each side of a common-mode pair, so that the test level is
-* half the DAC step by construction. The gate, junction and wiring loads make up the rest of about 200 fF a side,
+* half the DAC step by construction. The gate, junction and wiring loads make up the rest of about 210 fF a side,
 * with no fixed capacitor. The unit sets the step near 320 mV at tt, so that the converter spans the 0.64 V
 * full scale. The sampler's test level no longer follows it (signoff/pending).
 XCAP1 TOPP BAP cap_cmim w=3.85u l=3.85u $ unit, 22 fF for a step near 320 mV in conversion with the wider amplifiers

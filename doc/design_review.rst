@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation only. The first review found
 the ten faults R1 to R10; the second raised four more cases (S1 to S4). The first circuit was then reviewed with
-its CI run and profiling runs (V1 to V8), and its calibration paths and model by hand (W1 to W4). The table keeps
+its CI run and profiling runs (V1 to V9), and its calibration paths and model by hand (W1 to W4). The table keeps
 what each one became in this circuit and which run covers it. "Run" says whether that run has been made on the
 circuit as it stands.
 
@@ -153,7 +153,8 @@ circuit as it stands.
      - amp_lin resized (more degeneration, tail and cascode), tamp made to track the amplifiers so that stage one
        reaches gain 2 at ss_cold, and the level-shift switches widened. With the amplifiers 1.3 times wider the
        output switches are 16 um in two fingers: 1.93, 4.63 and 2.48 mV at tt, ss_cold and ff_hot on the
-       schematic (linearity bench on the cells of commit 4fbd635). The 3.5 mV aim misses at ss_cold, and the
+       schematic (linearity bench on the cells of commit 4fbd635), and 4.72 mV at ss_cold with the larger DAC
+       units of commit 55f15b5. The 3.5 mV aim misses at ss_cold, and the
        crossed corners ff_hot_low and ss_cold_bcs miss the limit (listed).
      - linearity bench at every corner
      - yes
@@ -204,6 +205,16 @@ circuit as it stands.
        whole-converter decks set xtrtol. Still open for the whole converter.
      - ``make tolerance``
      - no
+   * - V9
+     - The residue bench's fixtures load CS(k) from a bench switch on tt clocks, so none showed stage two's
+       precharge lost at ss_cold at the codes that the search chose.
+     - hides a fault
+     - tamp holds each precharge until the phase of the stage before rises, the amplifiers are 1.3 times wider so
+       that gain 2 comes at a shorter Tamp, and the search ends in the whole converter. The residue bench reports
+       every stage's gain there, a row a stage, and the timing bench holds the shortest precharge window as a
+       row.
+     - residue bench, converter_gain_k; timing bench, precharge_window
+     - yes
    * - W1
      - The test step raises one side only, so the common mode moves by 80 mV.
      - fails residue_gain
