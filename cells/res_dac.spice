@@ -157,21 +157,22 @@ XLSW PLR VSS cparasitic c=0.6f $ as XPP1
 
 * CAPACITORS
 * One unit makes every switched part: two a half and one each side of a common-mode pair, so that the test level is
-* half the DAC step by construction. The gate, junction and wiring loads make up the rest of about 210 fF a side,
-* with no fixed capacitor. The unit sets the step near 320 mV at tt, so that the converter spans the 0.64 V
-* full scale. The sampler's test level no longer follows it (signoff/pending).
-XCAP1 TOPP BAP cap_cmim w=3.85u l=3.85u $ unit, 22 fF for a step near 320 mV in conversion with the wider amplifiers
-XCAP2 TOPP BAP cap_cmim w=3.85u l=3.85u $ unit
-XCBP1 TOPP BBP cap_cmim w=3.85u l=3.85u $ unit
-XCBP2 TOPP BBP cap_cmim w=3.85u l=3.85u $ unit
-XCCAP TOPP BCA cap_cmim w=3.85u l=3.85u $ unit
-XCCBP TOPP BCB cap_cmim w=3.85u l=3.85u $ unit
-XCAN1 TOPN BAN cap_cmim w=3.85u l=3.85u $ unit
-XCAN2 TOPN BAN cap_cmim w=3.85u l=3.85u $ unit
-XCBN1 TOPN BBN cap_cmim w=3.85u l=3.85u $ unit
-XCBN2 TOPN BBN cap_cmim w=3.85u l=3.85u $ unit
-XCCAN TOPN BCA cap_cmim w=3.85u l=3.85u $ unit
-XCCBN TOPN BCB cap_cmim w=3.85u l=3.85u $ unit
+* half the DAC step by construction. The gate, junction and wiring loads make up the rest of about 200 fF a side,
+* with no fixed capacitor. The unit sets the step near 314 mV at tt, so that the converter spans 0.63 V of the
+* 0.64 V full scale. A larger unit lengthens stage two's integration at ss_cold beyond its precharge. The sampler's
+* test level no longer follows the step (signoff/pending).
+XCAP1 TOPP BAP cap_cmim w=3.75u l=3.75u $ unit, 21 fF for a 314 mV step at tt with the wider amplifiers
+XCAP2 TOPP BAP cap_cmim w=3.75u l=3.75u $ unit
+XCBP1 TOPP BBP cap_cmim w=3.75u l=3.75u $ unit
+XCBP2 TOPP BBP cap_cmim w=3.75u l=3.75u $ unit
+XCCAP TOPP BCA cap_cmim w=3.75u l=3.75u $ unit
+XCCBP TOPP BCB cap_cmim w=3.75u l=3.75u $ unit
+XCAN1 TOPN BAN cap_cmim w=3.75u l=3.75u $ unit
+XCAN2 TOPN BAN cap_cmim w=3.75u l=3.75u $ unit
+XCBN1 TOPN BBN cap_cmim w=3.75u l=3.75u $ unit
+XCBN2 TOPN BBN cap_cmim w=3.75u l=3.75u $ unit
+XCCAN TOPN BCA cap_cmim w=3.75u l=3.75u $ unit
+XCCBN TOPN BCB cap_cmim w=3.75u l=3.75u $ unit
 XPBAP BAP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBBP BBP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBAN BAN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %

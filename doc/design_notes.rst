@@ -783,9 +783,13 @@ Converter short of full scale
 - **Cause:** the DAC step, and with it the converter's input range, fell to 293 mV at tt in the steps bench and
   290 mV in conversion (residue bench), because the 1.3 times wider amplifiers and their 16 um output switches
   added gate and junction load to every CS(k). The 0.31 V sine then overdrives the converter by about 7 %.
-- **Fix:** the residue DAC units are 3.85 um in every stage, against 3.45 um. The steps are 320.8 mV at tt and
-  within 0.04 % of each other (``signoff sim signoff/decisionpipe.toml steps --corner tt`` at commit 55f15b5).
-  The drawn sampler's test step did not grow with them and is listed.
+- **Tried:** units of 3.65 and 3.85 um against 3.45 um, in every stage. The steps came to 307.5 and 320.8 mV at
+  tt, within 0.04 % of each other (``signoff sim signoff/decisionpipe.toml steps --corner tt``), and the sine to
+  31.98 and 33.27 dB (the sine bench at tt, 71 and 78 CPU minutes). But at ss_cold stage two then ended 1.33 and
+  9.5 % short of gain 2 in the converter (the residue bench), because its longer integration shortens the
+  precharge of the larger CS(2), whose common mode fell to 0.73 V with 3.85 um units.
+- **Fix, partial:** the units are 3.75 um, for a step of 314.3 mV at tt, between the two. residue_gain at ss_cold
+  is listed, and the drawn sampler's test step, which did not grow with the units, too.
 
 Stage one swinging about gain 2 in the converter rounds
 -------------------------------------------------------

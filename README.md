@@ -113,32 +113,27 @@ will replace this search.
 
 ## Simulation cost
 
-CPU time of each bench run in the clean-clone `.ci/run` of commit 5af7c60 on 8 cores, which another simulation
-shared for its first 20 minutes. Command benches are counted from the CPU seconds that every ngspice run leaves
-beside its log (`python3 -m decisionpipe.cost build/signoff/decisionpipe`, which splits off the
-characterisation). Deck benches are run by signoff's own ngspice; the comparator deck has not changed since commit
-7fe7cb3, when one run was repeated by hand from its folder under `/usr/bin/time`. The steps bench, which no
-row uses and CI therefore leaves out, was timed under `/usr/bin/time` through `signoff sim` at commit 60da27f, and
-the deadband and timing benches the same way at commit 985d7fd.
+CPU time of single bench runs through `signoff sim` on 8 cores shared with three to five other runs, at commit
+4fbd635 (output switches 16 um) or 55f15b5 (DAC units 3.85 um), which cost the same within a few percent. Command
+benches are counted from the CPU seconds that every ngspice run leaves beside its log (`python3 -m
+decisionpipe.cost FOLDER`, which splits off the characterisation), deck benches from `/usr/bin/time`. The ramp and
+the comparator were not run in this way at these commits; the ramp's figures are from the CI run of commit 5af7c60,
+before the converter rounds, which now add about 22 CPU minutes to every characterisation.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| ramp, each corner (four 64-sample segments, align as logic) | 34.8 to 38.6 | 51.1 to 61.4 |
-| sine, tt (two 64-sample segments, align on kit flip-flops) | 35.0 | 41.0 |
-| sine of signoff/sampler.toml, tt (align as logic) | 35.1 | 31.5 |
-| residue, each corner (the search's own checks) | 34.6 to 38.3 | 0 |
-| linearity, each corner | 7.6 to 8.0 | 17.4 to 18.0 |
-| align, each corner | | 4.5 to 4.6 |
-| comparator, one seed at tt (extracted, 70 transistors) | | 1.1 |
-| deadband, each corner (clocked by clkgen) | | 0.9 to 1.0 |
-| timing, each corner | | 0.4 to 0.5 |
-| steps, one corner | | 2.5 |
+| ramp, each corner (four 64-sample segments, align as logic; CI run of commit 5af7c60) | 34.8 to 38.6 | 51.1 to 61.4 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 57.1 | 19.4 |
+| residue, each corner (the search's own checks and converter rounds) | 57.0 to 62.2 | 0 |
+| linearity, each corner | 3.1 to 3.4 | 6.9 to 7.7 |
+| align, each corner | | 2.0 |
+| comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
+| deadband, each corner (clocked by clkgen) | | 1.0 to 1.2 |
+| timing, each corner | | 0.5 to 0.7 |
+| steps, one corner | | 0.8 to 1.0 |
 
-The whole CI run took 95.1 minutes of wall time and 693 CPU minutes (user and system time of `.ci/run` under
-`/usr/bin/time`), against an aim of 30 minutes; the run of commit 7fe7cb3 took 82.2 minutes and 553 CPU minutes.
-The stage fixtures and the linearity and align benches now keep trtol at 1, which their XSPICE sources otherwise
-loosened to 20, and that doubled the cost of a fixture run. The seven characterisations (about 35 CPU minutes
-each, against the 4 that the plan aims at) and the three ramps are the largest items.
+The CI run of commit 7d91536 took 83.3 minutes of wall time, against an aim of 30 minutes; its CPU time was not
+recorded.
 
 ## Layout of the project
 
