@@ -733,3 +733,72 @@ Converter read halfway through an integration
 - **Fix:** each input is read 20 ps before its own phase rises on the pipeline's PA or PB, after the amplifier
   before it has stopped and before its comparator kicks it back, and each decision 0.1 ns before the next phase
   rises.
+
+Stage two short of gain 2 in the converter at ss_cold
+-----------------------------------------------------
+
+- **Failed:** in the whole converter at ss_cold no gain code brought stage two near 2. Codes up to 144 left it at
+  1.62 to 1.72, and from 176 on CS(2) fell to a common mode of 0 to 0.56 V and the converter froze (scratch runs
+  of adc_top on a staircase of held inputs over +-0.3 V, on the cells before commit af4dc07). Stage five stopped
+  converting at TG5 = 144. The residue bench read 0.20 % at the same corner, because each fixture loads CS(k)
+  from a bench switch, with the next tamp at code 128 on tt clocks.
+- **Cause:** the precharge of CS(k) starts when CLKAk falls and ends with its phase, so a longer Tamp leaves less
+  of it. At ss_cold CLKA2 fell 0.38, 0.19 and 0.11 ns before PB at TG2 = 128, 200 and 231, and CS(2) started
+  amplifier one's phase at 1.13, 0.98 and 0.24 V. A higher code lowered stage two's own input common mode and
+  with it its gain, by about 13 % per 0.1 V.
+- **Fix:** tamp holds the precharge until the phase of the stage before rises (see "Whole converter frozen at
+  ss_cold"), and every amplifier is 1.3 times wider at the same overdrive and gm*R (pair, tail, degeneration,
+  auxiliary pair and shift capacitors, commit af4dc07), so that gain 2 comes at a shorter Tamp. tamp's ramp
+  current is 8.8 times its replica, which keeps a 0.35 ns window at code 255. The trim search ends in the whole
+  converter: each round takes every stage's gain at its mean input common mode, with its common-mode slope and
+  common-mode gain fitted in the same round, and corrects the codes of the stages that are more than 0.5 % out.
+  The residue bench reports these converter gains as rows converter_gain_1 to 5, and the timing bench holds the
+  shortest window as the precharge_window row. In the CI run of commit 7d91536 residue_gain, every converter
+  gain row and precharge_window passed at tt, ss_cold and ff_hot.
+
+Linearity lost with the wider amplifiers
+----------------------------------------
+
+- **Failed:** after the scale-up amp_linearity read 7.70 mV at ss_cold (3.91 to 7.70 mV over the corners), and
+  the sine at tt gave 30.55 dB against 33.67 dB before (CI run of commit 7d91536). The SNDR had another cause,
+  see "Converter short of full scale".
+- **Cause:** the 6 um output switches carried 1.3 times the current, so their larger Vgs pulled the input
+  device's drain down into triode at full scale. The residue error stays under 1 mV up to 280 mV of input at tt
+  and then falls by 2 to 3 mV within the last 40 mV, a hard limit rather than a smooth cubic.
+- **Fix:** the output switches are 16 um in two fingers, with the inner diffusion on the input device's drain,
+  so that the input drain keeps the junction of a single 8 um finger, and tamp's CLKA driver grows with them
+  (6.5 and 13 um), so that PRE_B still falls 24 to 36 ps after CLKA. Stage one's deviation is 1.93, 4.63 and
+  2.48 mV at tt, ss_cold and ff_hot (``signoff sim signoff/decisionpipe.toml linearity --corner C`` on the cells
+  of commit 4fbd635, about 12 CPU minutes a corner), and the shortest precharge window 0.364 ns at ss_cold.
+- **Tried:** 12 um in two fingers with the outer diffusions on the input drain gave 2.68, 5.78 and 3.27 mV, and
+  16 um the same way 4.79 mV at ss_cold. 20 um in four fingers gave 4.47 mV at ss_cold, but its load left the
+  shortest window at 0.352 ns there (scratch copies of the project through the same benches).
+
+Converter short of full scale
+-----------------------------
+
+- **Failed:** with the output switches mended the sine at tt still gave 30.70 dB (``signoff sim
+  signoff/decisionpipe.toml sine --corner tt`` at commit 4fbd635, 76 CPU minutes). The codes clip at 0 and 63,
+  and a sine fitted to them runs from -1.0 to 64.5 codes with 0.68 LSB rms of error.
+- **Cause:** the DAC step, and with it the converter's input range, fell to 293 mV at tt in the steps bench and
+  290 mV in conversion (residue bench), because the 1.3 times wider amplifiers and their 16 um output switches
+  added gate and junction load to every CS(k). The 0.31 V sine then overdrives the converter by about 7 %.
+- **Tried:** units of 3.65 and 3.85 um against 3.45 um, in every stage. The steps came to 307.5 and 320.8 mV at
+  tt, within 0.04 % of each other (``signoff sim signoff/decisionpipe.toml steps --corner tt``), and the sine to
+  31.98 and 33.27 dB (the sine bench at tt, 71 and 78 CPU minutes). But at ss_cold stage two then ended 1.33 and
+  9.5 % short of gain 2 in the converter (the residue bench), because its longer integration shortens the
+  precharge of the larger CS(2), whose common mode fell to 0.73 V with 3.85 um units.
+- **Fix, partial:** the units are 3.75 um, for a step of 314.3 mV at tt, between the two. residue_gain at ss_cold
+  is listed, and the drawn sampler's test step, which did not grow with the units, too.
+
+Stage one swinging about gain 2 in the converter rounds
+-------------------------------------------------------
+
+- **Failed:** at ss_cold the converter rounds left stage one at -1.43, +1.16, -1.13 and +1.23 % from gain 2 in
+  rounds one to four, and residue_gain read 1.13 % (``signoff sim signoff/decisionpipe.toml residue --corner
+  ss_cold`` at commit 4fbd635). At tt stage one crept from +1.01 to +0.51 and +0.09 %.
+- **Cause:** each round took every gain as proportional to Tamp, but stage one's gain moved about twice as much as
+  Tamp at ss_cold and about half as much at tt. Why the power differs between the corners has not been analysed.
+- **Fix:** from the second round on, each stage's gain is taken as the power of Tamp that its last two rounds
+  show, with the earlier gain moved to the present input common mode, within 0.5 to 2.5, where its code moved by
+  at least 1 % of Tamp.

@@ -93,7 +93,7 @@ and 1e-4.
 | sine | whole converter with align on kit flip-flops, 128 coherent samples near fs/2 in two 64-sample segments side by side | sndr_db, sfdr_db, power_mw |
 | ramp | whole converter with align as logic under d_cosim, 256 samples from -0.33 to +0.33 V in four segments | missing_codes, backward_steps |
 | linearity | stage one in its fixture, 33 levels over +-0.32 V, with and without the auxiliary pair, and stage three | deviation_mv, deviation_noaux_mv, deviation_stage3_mv, aux_margin_mv |
-| residue | every stage in its fixture at the codes of the trim search | gain_error_k_pct, dac_step_k_mv, gain_step_pct |
+| residue | the trim search's own checks: every stage in the whole converter at the final codes, and in its fixture | gain_error_k_pct, fixture_gain_error_k_pct, dac_step_k_mv, gain_step_pct, gain_common_slope_k_pct |
 | comparator | the comparator alone, 8 mismatch seeds a corner | offset_trimmed_mv, offset_untrimmed_mv, trim_range_mv |
 | deadband | the comparator clocked by clkgen, near its threshold after a decision the other way, once a corner | deadband_mv |
 | timing | clkgen and the tamps of stages four and five with their loads, gain codes 0, 128, 192, 231 and 255 | precharge_window_min_ns, precharge_window_231_ns, release_margin_min_ns, precharge_delay_min_ns, edge_delay_a_ns, edge_delay_b_ns |
@@ -104,38 +104,36 @@ Every command bench characterises what it needs in the same run. Each stage runs
 (netlists/fixtureK.spice under benches/stage.sp) with bench clocks of real edges, its previous residue DAC as
 input capacitor and the next stage as load. Every stage is probed at two input common modes side by side. Then,
 from stage one up, each stage is checked at the common mode that the trimmed stage before it gives and corrected,
-at most three checks a stage, towards gain 2, and each comparator is trimmed at the common mode of the chain. The
-run writes its block figures to parameters.txt in its folder. The calibration engine and the real-number model
+at most three checks a stage, towards gain 2, and each comparator is trimmed at the common mode of the chain.
+The gains are then settled in the whole converter on 32 held levels, in four 8-sample segments side by side at
+trtol 3. Each round takes every stage's gain at its mean input common mode and corrects its code, taking the gain
+as the power of Tamp that the round before shows, for at most four rounds, and the comparators are trimmed again
+at the converter's common modes. The run writes its block figures to parameters.txt in its folder. The calibration engine and the real-number model
 will replace this search.
 
 ## Simulation cost
 
-CPU time of each bench run in the clean-clone `.ci/run` of commit 5af7c60 on 8 cores, which another simulation
-shared for its first 20 minutes. Command benches are counted from the CPU seconds that every ngspice run leaves
-beside its log (`python3 -m decisionpipe.cost build/signoff/decisionpipe`, which splits off the
-characterisation). Deck benches are run by signoff's own ngspice; the comparator deck has not changed since commit
-7fe7cb3, when one run was repeated by hand from its folder under `/usr/bin/time`. The steps bench, which no
-row uses and CI therefore leaves out, was timed under `/usr/bin/time` through `signoff sim` at commit 60da27f, and
-the deadband and timing benches the same way at commit 985d7fd.
+CPU time of single bench runs through `signoff sim` on 8 cores shared with three to five other runs, at commit
+4fbd635 (output switches 16 um) or 55f15b5 (DAC units 3.85 um), which cost the same within a few percent. Command
+benches are counted from the CPU seconds that every ngspice run leaves beside its log (`python3 -m
+decisionpipe.cost FOLDER`, which splits off the characterisation), deck benches from `/usr/bin/time`. The ramp and
+the comparator were not run in this way at these commits; the ramp's figures are from the CI run of commit 5af7c60,
+before the converter rounds, which now add about 22 CPU minutes to every characterisation.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| ramp, each corner (four 64-sample segments, align as logic) | 34.8 to 38.6 | 51.1 to 61.4 |
-| sine, tt (two 64-sample segments, align on kit flip-flops) | 35.0 | 41.0 |
-| sine of signoff/sampler.toml, tt (align as logic) | 35.1 | 31.5 |
-| residue, each corner (the search's own checks) | 34.6 to 38.3 | 0 |
-| linearity, each corner | 7.6 to 8.0 | 17.4 to 18.0 |
-| align, each corner | | 4.5 to 4.6 |
-| comparator, one seed at tt (extracted, 70 transistors) | | 1.1 |
-| deadband, each corner (clocked by clkgen) | | 0.9 to 1.0 |
-| timing, each corner | | 0.4 to 0.5 |
-| steps, one corner | | 2.5 |
+| ramp, each corner (four 64-sample segments, align as logic; CI run of commit 5af7c60) | 34.8 to 38.6 | 51.1 to 61.4 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 57.1 | 19.4 |
+| residue, each corner (the search's own checks and converter rounds) | 57.0 to 62.2 | 0 |
+| linearity, each corner | 3.1 to 3.4 | 6.9 to 7.7 |
+| align, each corner | | 2.0 |
+| comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
+| deadband, each corner (clocked by clkgen) | | 1.0 to 1.2 |
+| timing, each corner | | 0.5 to 0.7 |
+| steps, one corner | | 0.8 to 1.0 |
 
-The whole CI run took 95.1 minutes of wall time and 693 CPU minutes (user and system time of `.ci/run` under
-`/usr/bin/time`), against an aim of 30 minutes; the run of commit 7fe7cb3 took 82.2 minutes and 553 CPU minutes.
-The stage fixtures and the linearity and align benches now keep trtol at 1, which their XSPICE sources otherwise
-loosened to 20, and that doubled the cost of a fixture run. The seven characterisations (about 35 CPU minutes
-each, against the 4 that the plan aims at) and the three ramps are the largest items.
+The CI run of commit 7d91536 took 83.3 minutes of wall time, against an aim of 30 minutes; its CPU time was not
+recorded.
 
 ## Layout of the project
 
