@@ -126,7 +126,7 @@ before the converter rounds, which now add about 22 CPU minutes to every charact
 | sine, tt (two 64-sample segments, align on kit flip-flops) | 57.1 | 19.4 |
 | residue, each corner (the search's own checks and converter rounds) | 57.0 to 62.2 | 0 |
 | linearity, each corner | 3.1 to 3.4 | 6.9 to 7.7 |
-| align, each corner | | 2.0 |
+| align, each corner | | 1.6 to 1.7 |
 | comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
 | deadband, each corner (clocked by clkgen) | | 1.0 to 1.2 |
 | timing, each corner | | 0.5 to 0.7 |
