@@ -661,12 +661,22 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   at commit c05c2fb, 34.5 to 35.0 CPU minutes a corner, and the same in the CI run of commit 5af7c60). With the
   secant bound alone and the loose fixtures it had read 1.57 % at ss_cold and 1.90 % at ff_hot (commit 2387187),
   and stage by stage with the loose fixtures 0.51 and 2.08 % (commit 95fe9e2).
+  The search then ended in the whole converter, and the amplifiers grew 1.3 times, so that stage two reaches
+  gain 2 at ss_cold within its precharge (see "Stage two short of gain 2 in the converter at ss_cold"); the CI
+  run of commit 7d91536 met the row at every corner. Attempt 4: 16 um output switches, DAC units of 3.65 to
+  3.85 um for the full scale, and the power of Tamp in the converter rounds. Result at ss_cold: 1.13 % with
+  3.45 um units (stage one swinging), 1.33 % with 3.65 um and 9.5 % with 3.85 um (stage two short, see
+  "Converter short of full scale"); 0.14 % at tt and 0.37 % at ff_hot with 3.45 um (``signoff sim
+  signoff/decisionpipe.toml residue --corner C`` on the cells of commits 4fbd635 and 55f15b5).
 - **amp_linearity.** Attempt 1: amp_lin reworked for a 0.40 V drop and residue DACs without memory. Result:
   9.43 mV at ss_cold (stage one at the end of its gain trim, gain 1.94), 3.01 mV at tt and 1.04 mV at ff_hot
   (the clean-clone CI run of commit 41ffdd4). Attempt 2: tracking tamp and 2 um level-shift switches. Met:
   0.71, 3.21 and 2.02 mV at tt, ss_cold and ff_hot (``signoff run signoff/decisionpipe.toml`` at commit d60d51b,
   stopped after its linearity runs), and 1.89, 3.48 and 2.67 mV with amp_lin drawn and extracted (branch allay,
-  ``signoff sim signoff/amp_lin.toml linearity --corner C``).
+  ``signoff sim signoff/amp_lin.toml linearity --corner C``). The 1.3 times wider amplifiers lost it again,
+  7.70 mV at ss_cold (CI run of commit 7d91536). Attempt 3: 16 um output switches. Met: 1.28, 4.72 and
+  1.93 mV at tt, ss_cold and ff_hot (``signoff sim signoff/decisionpipe.toml linearity --corner C`` with 3.85 um
+  DAC units), see "Linearity lost with the wider amplifiers".
 - **ramp_missing_codes.** Attempt 1: the trim search of this round with align as logic, the amplifier and residue
   DAC rework. Result: no missing code at tt, 6 at ss_cold and 1 at ff_hot, and no backward step at any corner
   (the clean-clone CI run of commit 41ffdd4). Before the rework the ramp missed 2 codes at tt
@@ -682,13 +692,15 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   come about 0.85 ns after their phase at ss_cold (see "Whole converter frozen at ss_cold"). Result: none at
   tt and 19 at ss_cold, where the converter no longer freezes and stage two ends at the top of its gain trim
   (``DECISIONPIPE_WORKERS=3 signoff sim signoff/decisionpipe.toml ramp --corner C`` at commit 985d7fd); not yet run
-  at ff_hot.
+  at ff_hot. Attempt 5: the amplifiers 1.3 times wider and the search settled in the whole converter. Result:
+  none at tt and ff_hot and 6 at ss_cold (CI run of commit 7d91536), the best so far.
 - **ramp_monotonic.** Attempt 1: the circuit of attempt 2 above. Result: one backward step at ss_cold, none at tt
   and ff_hot (CI run of commit 7fe7cb3), in the frozen ss_cold ramp. The runs before it had no backward step at
   any corner. Attempt 2: the search changes of attempt 3 above. Result: 5 backward steps at ss_cold with the
   bounded secant alone (same run), and 4 at ss_cold, none at tt and ff_hot, in the CI run of commit 5af7c60.
   Attempt 3: the timing rework of ramp_missing_codes' attempt 4. Result: one backward step at ss_cold and none at
-  tt (same runs).
+  tt (same runs). With attempt 5 of ramp_missing_codes the row was met at every corner (CI run of commit
+  7d91536).
 
 Fixture gains against the converter
 -----------------------------------
