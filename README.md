@@ -23,28 +23,28 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 
 ## Results
 
-The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 5af7c60, one for each
-configuration. Each status says whether the figure comes from the schematic or from an extracted layout: the
-comparator and the sampler are drawn and extracted, every other cell is schematic. That run ended SIGNOFF PASS for
-signoff/comparator.toml and SIGNOFF OPEN for the other two, whose misses stand in signoff/pending with their
-reasons: the ramp rows at ss_cold, where the converter freezes because a precharge window is lost, and the sampler
-configuration's SNDR, which is met but stands on the schematics of the cells not yet drawn.
+The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit b378e36 (78.8 minutes of wall time,
+614 CPU minutes under `/usr/bin/time`), one for each configuration. Each status says whether the figure comes from
+the schematic or from an extracted layout: the comparator and the sampler are drawn and extracted, every other cell
+is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml and SIGNOFF FAIL for the other two, because
+the converter gains of stages three to five at ss_cold, the backward step at tt and the sampler configuration's
+SNDR were not yet in signoff/pending. They stand there now with the other misses and their reasons.
 
 signoff/decisionpipe.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 56 | codes | ss_cold | 0 | 56 | missed on the schematic |
-| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 4 | steps | ss_cold | 0 | 4 | missed on the schematic |
-| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.668 | dB | tt | 33.668 | 33.668 | met on the schematic |
-| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.2198 | mW | tt | 2.2198 | 2.2198 | met on the schematic |
-| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 3.7296 | mV | ss_cold | 0.7045 | 3.7296 | met on the schematic |
-| Reported: the same bench with the auxiliary pair off | no limit | 8.5957 | mV | tt | 6.8013 | 13.637 | measured on the schematic (stretch) |
+| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 8 | codes | ss_cold | 0 | 8 | missed on the schematic |
+| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 1 | steps | tt | 0 | 1 | missed on the schematic |
+| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.782 | dB | tt | 33.782 | 33.782 | met on the schematic |
+| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.568 | mW | tt | 2.568 | 2.568 | met on the schematic |
+| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 4.6896 | mV | ss_cold | 1.4257 | 4.6896 | met on the schematic |
+| Reported: the same bench with the auxiliary pair off | no limit | 8.6175 | mV | tt | 7.0101 | 12.665 | measured on the schematic (stretch) |
 | Comparator offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.4258 | mV | tt sample 4 | 0.019531 | 1.4258 | met |
 | Reported: comparator offset magnitude before trim, fixed mismatch seeds | no limit | 1.4648 | mV | tt sample 1 | 0.41016 | 22.09 | measured (stretch) |
 | Offset trim bank: the smaller of its two reaches | at least 30 | 39.141 | mV | ss_cold sample 4 | 39.141 | 71.523 | met |
-| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 0.2479 | % | ff_hot | 0.1612 | 0.2479 | met on the schematic |
-| Largest step of any amplifier's gain trim | at most 0.5 | 0.3111 | % | ff_hot | 0.2624 | 0.3111 | met on the schematic |
+| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 3.5147 | % | ss_cold | 0.2848 | 3.5147 | missed on the schematic |
+| Largest step of any amplifier's gain trim | at most 0.5 | 0.2954 | % | ff_hot | 0.2559 | 0.2954 | met on the schematic |
 | Model with block figures of that corner and seed, input near fs/2, after calibration: SNDR | at least 32 |  | dB |  |  |  | not measured |
 | Stretch: model SNDR | at least 34 |  | dB |  |  |  | not measured (stretch) |
 | Stretch: model SFDR | at least 42 |  | dB |  |  |  | not measured (stretch) |
@@ -55,7 +55,13 @@ signoff/decisionpipe.toml:
 | Calibration engine, worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Calibration engine, worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | align on kit flip-flops and align as logic, each against the code of the decisions fed to it, 24 random samples | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Reported: the comparator output latch's deadband, inputs near the threshold after a decision the other way, at every corner | no limit | 0.23438 | mV | tt | 0.078125 | 20 | measured (stretch) |
+| Whole converter at the trims applied, CS(1) precharged by its own tamp on clkgen's edges: \|residue gain of stage 1 / 2 - 1\| | at most 1 | 0.6773 | % | ss_cold | 0.1718 | 0.6773 | met on the schematic |
+| Whole converter at the trims applied, CS(2) precharged by its own tamp on clkgen's edges: \|residue gain of stage 2 / 2 - 1\| | at most 1 | 3.5147 | % | ss_cold | 0.021 | 3.5147 | missed on the schematic |
+| Whole converter at the trims applied, CS(3) precharged by its own tamp on clkgen's edges: \|residue gain of stage 3 / 2 - 1\| | at most 1 | 1.4272 | % | ss_cold | 0.1065 | 1.4272 | missed on the schematic |
+| Whole converter at the trims applied, CS(4) precharged by its own tamp on clkgen's edges: \|residue gain of stage 4 / 2 - 1\| | at most 1 | 2.1696 | % | ss_cold | 0.0054 | 2.1696 | missed on the schematic |
+| Whole converter at the trims applied, CS(5) precharged by its own tamp on clkgen's edges: \|residue gain of stage 5 / 2 - 1\| | at most 1 | 1.4755 | % | ss_cold | 0.1745 | 1.4755 | missed on the schematic |
+| clkgen and two tamps with their loads: shortest precharge window of CS(k) over every gain code | at least 0.35 | 0.36391 | ns | ss_cold | 0.36391 | 0.73925 | met on the schematic |
+| Reported: the comparator output latch's deadband, inputs near the threshold after a decision the other way, at every corner | no limit | 0.23438 | mV | tt | 0.078125 | 0.78125 | measured on the schematic (stretch) |
 
 signoff/comparator.toml:
 
@@ -67,7 +73,7 @@ signoff/sampler.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.312 | dB | tt | 33.312 | 33.312 | met on the schematic |
+| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 12.485 | dB | tt | 12.485 | 12.485 | missed on the schematic |
 
 ## Use
 
@@ -132,8 +138,7 @@ before the converter rounds, which now add about 22 CPU minutes to every charact
 | timing, each corner | | 0.5 to 0.7 |
 | steps, one corner | | 0.8 to 1.0 |
 
-The CI run of commit 7d91536 took 83.3 minutes of wall time, against an aim of 30 minutes; its CPU time was not
-recorded.
+The CI run of commit b378e36 took 78.8 minutes of wall time and 614 CPU minutes, against an aim of 30 minutes.
 
 ## Layout of the project
 
