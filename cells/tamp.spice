@@ -83,8 +83,8 @@ XP11 CLKX CLKXB VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ rise under 50 ps into 4 fF
 * PRE_B falls after CLKA and stays low through the rest of the phase and the non-overlap, until RELEASE, the phase
 * of the stage before, rises just ahead of that stage's CLKA. RAN is set while CLKA is high and cleared by RELEASE,
 * so PRE_B cannot fall in the non-overlap before the stage's own phase, and it still falls where the end of START cuts
-* the integration short. PRE_B and CLKA both follow CLKXB, and the stack drives about three times CLKA's load, which
-* keeps PRE_B 16 to 27 ps behind CLKA over the corners.
+* the integration short. PRE_B and CLKA both follow CLKXB, and CLKA's driver is sized with the output switches, which
+* keeps PRE_B 22 to 41 ps behind CLKA over the corners.
 XP12 ran CLKXB VDD VDD sg13_lv_pmos w=1u l=0.13u $ sets RAN while CLKA is high
 XP19 ran start_n VDD VDD sg13_lv_pmos w=0.3u l=1u $ outweighs the keeper while START is high, which gives the operating point one solution
 XN19 ran RELEASE VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears RAN in the other phase
