@@ -27,8 +27,10 @@ def logic_align(folder, outputs="d"):
     sampled = " ".join(f"align_in{index}" for index in range(7, -1, -1))
     code = " ".join(f"align_out{bit}" for bit in range(5, -1, -1))
     pins = " ".join(f"{outputs}{bit}" for bit in range(5, -1, -1))
+    # One threshold for both levels: a band between them gives an unknown state, and 0 to x to 1 on a phase is two
+    # rising edges to the module, which shifts its registers twice.
     return f"""
-.model align_sense adc_bridge(in_low={{vdd/2-1m}} in_high={{vdd/2+1m}} rise_delay=1p fall_delay=1p)
+.model align_sense adc_bridge(in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p)
 AALIGN_IN [{inputs}] [{sampled}] align_sense
 .model align_logic d_cosim simulation="ivlng" sim_args=["align.vvp"] delay=1p
 AALIGN [{sampled}] [{code}] align_logic

@@ -113,6 +113,21 @@ align under d_cosim
 - **Fix:** the lists are written most significant bit first and the model has ``delay=1p``. The align bench holds
   the kit flip-flops and the logic to the same codes at every corner.
 
+Phases clocked twice through the logic's bridge
+-----------------------------------------------
+
+- **Failed:** the sine at tt with align as logic gave 12.49 dB, where the same converter with align on kit
+  flip-flops gave 33.78 dB (CI run of commit b378e36, both configurations on the same trims). 17 of 128 codes had
+  stage two's bit, and some stage four's, other than the flip-flops gave. The align bench gave one such code at
+  ff_hot_low.
+- **Cause:** the input bridge had thresholds 1 mV either side of VDD/2, and a time point that fell between them
+  gave an unknown state. A phase that went 0, x, 1 was two rising edges to the module, so the registers clocked on
+  that phase shifted twice. The decisions themselves were at full logic levels at every phase edge (scratch
+  transient of the first 80 ns of that sine segment with DRAW1 to DRAW6 saved).
+- **Fix:** both thresholds are VDD/2, so the bridge gives no unknown state. The same 80 ns gave 17 of 17 codes
+  as the flip-flop chain takes them from the saved decisions, against 15 of 17 before, and the align bench 0
+  errors at ff_hot_low (``signoff sim benches/extra.toml align --corner ff_hot_low``).
+
 Whole converter without an operating point at reltol 1e-4
 ----------------------------------------------------------
 
