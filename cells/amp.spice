@@ -17,8 +17,8 @@ XMC2 D2 CLKA OUTN VSS sg13_lv_nmos w=16u l=0.13u ng=2 $ matched to XMC1
 XMT X VREFP VSS VSS sg13_lv_nmos w=2.99u l=0.2u $ 234 uA, scaled with the pair to keep a 0.45 V drop at gain 2 and tt
 
 * PRECHARGE
-XP1 OUTP PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ 400 ohm, settles 210 fF from 0.6 V to 1 mV in 0.54 ns
-XP2 OUTN PRE_B VDD VDD sg13_lv_pmos w=6u l=0.13u $ matched to XP1
+XP1 OUTP PRE_B VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ 200 ohm at tt; CS(k+1) reaches VDD within its 0.35 ns window at ss_cold; the inner diffusion faces OUTP
+XP2 OUTN PRE_B VDD VDD sg13_lv_pmos w=12u l=0.13u ng=2 $ matched to XP1
 
 * OFFSET TRIM
 * Offset-binary load trim on OUTP. A varactor is inverted, and loads OUTP, while its bit is low. Long and narrow

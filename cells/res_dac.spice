@@ -161,18 +161,18 @@ XLSW PLR VSS cparasitic c=0.6f $ as XPP1
 * with no fixed capacitor. The unit sets the step near 314 mV at tt, so that the converter spans 0.63 V of the
 * 0.64 V full scale. A larger unit lengthens stage two's integration at ss_cold beyond its precharge. The sampler's
 * test level no longer follows the step (signoff/pending).
-XCAP1 TOPP BAP cap_cmim w=3.75u l=3.75u $ unit, 21 fF for a 314 mV step at tt with the wider amplifiers
-XCAP2 TOPP BAP cap_cmim w=3.75u l=3.75u $ unit
-XCBP1 TOPP BBP cap_cmim w=3.75u l=3.75u $ unit
-XCBP2 TOPP BBP cap_cmim w=3.75u l=3.75u $ unit
-XCCAP TOPP BCA cap_cmim w=3.75u l=3.75u $ unit
-XCCBP TOPP BCB cap_cmim w=3.75u l=3.75u $ unit
-XCAN1 TOPN BAN cap_cmim w=3.75u l=3.75u $ unit
-XCAN2 TOPN BAN cap_cmim w=3.75u l=3.75u $ unit
-XCBN1 TOPN BBN cap_cmim w=3.75u l=3.75u $ unit
-XCBN2 TOPN BBN cap_cmim w=3.75u l=3.75u $ unit
-XCCAN TOPN BCA cap_cmim w=3.75u l=3.75u $ unit
-XCCBN TOPN BCB cap_cmim w=3.75u l=3.75u $ unit
+XCAP1 TOPP BAP cap_cmim w=3.8u l=3.8u $ unit, 22 fF for a 314 mV step at tt with the wider amplifiers and their 12 um precharge devices
+XCAP2 TOPP BAP cap_cmim w=3.8u l=3.8u $ unit
+XCBP1 TOPP BBP cap_cmim w=3.8u l=3.8u $ unit
+XCBP2 TOPP BBP cap_cmim w=3.8u l=3.8u $ unit
+XCCAP TOPP BCA cap_cmim w=3.8u l=3.8u $ unit
+XCCBP TOPP BCB cap_cmim w=3.8u l=3.8u $ unit
+XCAN1 TOPN BAN cap_cmim w=3.8u l=3.8u $ unit
+XCAN2 TOPN BAN cap_cmim w=3.8u l=3.8u $ unit
+XCBN1 TOPN BBN cap_cmim w=3.8u l=3.8u $ unit
+XCBN2 TOPN BBN cap_cmim w=3.8u l=3.8u $ unit
+XCCAN TOPN BCA cap_cmim w=3.8u l=3.8u $ unit
+XCCBN TOPN BCB cap_cmim w=3.8u l=3.8u $ unit
 XPBAP BAP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBBP BBP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBAN BAN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %

@@ -148,18 +148,18 @@ XPAIRN VSS TOPN VSS VSS sg13_lv_nmos w=2.3u l=0.13u $ as XPAIRP
 * One unit makes every switched part: two a half and one each side of a common-mode pair, so that the test level is
 * half the DAC step by construction. Amplifier two's level shift stands in for the replica of res_dac and the gate
 * above for amp's larger pair, so the unit is the same as in res_dac.
-XCAP1 TOPP BAP cap_cmim w=3.75u l=3.75u $ unit, 21 fF, as res_dac
-XCAP2 TOPP BAP cap_cmim w=3.75u l=3.75u $ unit
-XCBP1 TOPP BBP cap_cmim w=3.75u l=3.75u $ unit
-XCBP2 TOPP BBP cap_cmim w=3.75u l=3.75u $ unit
-XCCAP TOPP BCA cap_cmim w=3.75u l=3.75u $ unit
-XCCBP TOPP BCB cap_cmim w=3.75u l=3.75u $ unit
-XCAN1 TOPN BAN cap_cmim w=3.75u l=3.75u $ unit
-XCAN2 TOPN BAN cap_cmim w=3.75u l=3.75u $ unit
-XCBN1 TOPN BBN cap_cmim w=3.75u l=3.75u $ unit
-XCBN2 TOPN BBN cap_cmim w=3.75u l=3.75u $ unit
-XCCAN TOPN BCA cap_cmim w=3.75u l=3.75u $ unit
-XCCBN TOPN BCB cap_cmim w=3.75u l=3.75u $ unit
+XCAP1 TOPP BAP cap_cmim w=3.8u l=3.8u $ unit, 22 fF, as res_dac
+XCAP2 TOPP BAP cap_cmim w=3.8u l=3.8u $ unit
+XCBP1 TOPP BBP cap_cmim w=3.8u l=3.8u $ unit
+XCBP2 TOPP BBP cap_cmim w=3.8u l=3.8u $ unit
+XCCAP TOPP BCA cap_cmim w=3.8u l=3.8u $ unit
+XCCBP TOPP BCB cap_cmim w=3.8u l=3.8u $ unit
+XCAN1 TOPN BAN cap_cmim w=3.8u l=3.8u $ unit
+XCAN2 TOPN BAN cap_cmim w=3.8u l=3.8u $ unit
+XCBN1 TOPN BBN cap_cmim w=3.8u l=3.8u $ unit
+XCBN2 TOPN BBN cap_cmim w=3.8u l=3.8u $ unit
+XCCAN TOPN BCA cap_cmim w=3.8u l=3.8u $ unit
+XCCBN TOPN BCB cap_cmim w=3.8u l=3.8u $ unit
 XPBAP BAP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBBP BBP VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %
 XPBAN BAN VSS cparasitic c=1.7f $ bottom plate to substrate, 5 %

@@ -84,7 +84,7 @@ XP11 CLKX CLKXB VDD VDD sg13_lv_pmos w=1.6u l=0.13u $ rise under 50 ps into 4 fF
 * of the stage before, rises just ahead of that stage's CLKA. RAN is set while CLKA is high and cleared by RELEASE,
 * so PRE_B cannot fall in the non-overlap before the stage's own phase, and it still falls where the end of START cuts
 * the integration short. PRE_B and CLKA both follow CLKXB, and CLKA's driver is sized with the output switches, which
-* keeps PRE_B 22 to 41 ps behind CLKA over the corners.
+* keeps PRE_B 18 to 39 ps behind CLKA over the corners.
 XP12 ran CLKXB VDD VDD sg13_lv_pmos w=1u l=0.13u $ sets RAN while CLKA is high
 XP19 ran start_n VDD VDD sg13_lv_pmos w=0.3u l=1u $ outweighs the keeper while START is high, which gives the operating point one solution
 XN19 ran RELEASE VSS VSS sg13_lv_nmos w=1u l=0.13u $ clears RAN in the other phase
@@ -92,12 +92,12 @@ XN22 ran_b ran VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ keeper inverter
 XP13 ran_b ran VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ keeper inverter
 XN23 ran ran_b VSS VSS sg13_lv_nmos w=0.15u l=3u $ weak keeper, the set devices override it
 XP15 ran ran_b VDD VDD sg13_lv_pmos w=0.15u l=0.5u $ weak keeper, the clear NMOS overrides it
-XN24 release_b RELEASE VSS VSS sg13_lv_nmos w=8u l=0.13u $ switches early on the slow phase edge, drives 21 um of gates
+XN24 release_b RELEASE VSS VSS sg13_lv_nmos w=12u l=0.13u $ switches early on the slow phase edge, drives 31.5 um of gates
 XP16 release_b RELEASE VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ rise is not timed
-XN20 PRE_B CLKXB pre_mid VSS sg13_lv_nmos w=6u l=0.13u $ fall stack, sets the lag behind CLKA
-XN21 pre_mid release_b pre_low VSS sg13_lv_nmos w=5u l=0.13u $ opens the stack as the release PMOS turns on
-XN25 pre_low ran VSS VSS sg13_lv_nmos w=6u l=0.13u $ fall stack
-XP14 PRE_B release_b VDD VDD sg13_lv_pmos w=16u l=0.13u $ release, 40 ps ahead of the next CLKA at ff_hot into about 45 fF
+XN20 PRE_B CLKXB pre_mid VSS sg13_lv_nmos w=9u l=0.13u $ fall stack, sets the lag behind CLKA
+XN21 pre_mid release_b pre_low VSS sg13_lv_nmos w=7.5u l=0.13u $ opens the stack as the release PMOS turns on
+XN25 pre_low ran VSS VSS sg13_lv_nmos w=9u l=0.13u $ fall stack
+XP14 PRE_B release_b VDD VDD sg13_lv_pmos w=24u l=0.13u $ release ahead of the next CLKA into about 60 fF
 XP17 PRE_B CLKXB VDD VDD sg13_lv_pmos w=1u l=0.13u $ holds PRE_B while CLKA is high
 XP18 PRE_B ran VDD VDD sg13_lv_pmos w=0.5u l=0.13u $ holds PRE_B before CLKA rises
 .ends tamp

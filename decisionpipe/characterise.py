@@ -347,15 +347,16 @@ def tamp_power(found, earlier, code, earlier_code, times):
 def converter_codes(figures, checks, trims, times, vdd, earlier=None):
     """Codes corrected from one round in the converter, from stage one up. Each gain is taken as a power of the
     integration time, proportional unless the round before (`earlier`, its trims and checks) shows another, and as
-    moving with its input common mode at the slope that the round itself shows. The common mode that a stage
-    passes on moves with its common-mode gain in the round and with its drop below VDD, which is taken as
-    proportional to the integration time. A stage within CONVERTER_KEEP whose input common mode does not move keeps
-    its codes."""
+    moving with its input common mode at the slope that the round itself shows. The offset trim moves by the
+    offset's slope between the two rounds where they used different offset codes and that slope lies near the
+    fixture's. The common mode that a stage passes on moves with its common-mode gain in the round and with its
+    drop below VDD, which is taken as proportional to the integration time. A stage within CONVERTER_KEEP whose
+    input common mode does not move keeps its codes."""
     gains, offsets = [], []
     shift = 0.0
-    before = zip(earlier[0].gain, earlier[1]) if earlier else [(None, None)] * len(checks)
-    for item, found, code, trim, (earlier_code, earlier_found) in zip(figures, checks, trims.gain, trims.offset,
-                                                                       before):
+    before = zip(earlier[0].gain, earlier[0].offset, earlier[1]) if earlier else [(None, None, None)] * len(checks)
+    for item, found, code, trim, (earlier_code, earlier_trim, earlier_found) in zip(figures, checks, trims.gain,
+                                                                                     trims.offset, before):
         if shift == 0.0 and abs(found.gain / TARGET - 1) <= CONVERTER_KEEP:
             gains.append(code)
             offsets.append(trim)
@@ -365,6 +366,12 @@ def converter_codes(figures, checks, trims, times, vdd, earlier=None):
         predict = found.gain * (1 + slope * shift) * (times / times[code]) ** power
         new = int(np.argmin(np.abs(predict - TARGET)))
         per_code = item.offset_per_code * times[code] / times[TG_PROBE]
+        if earlier_found is not None and earlier_trim != trim:
+            # In conversion stage one's offset moved 1.7 times as much a code as in its fixture at ss_cold, which
+            # swung its trim, and its gain with it, from round to round; the slope between two rounds serves better.
+            seen = earlier_found.offset * times[code] / times[earlier_code]
+            offset_slope = (found.offset - seen) / (trim - earlier_trim)
+            per_code = offset_slope if within(offset_slope, per_code) else per_code
         gains.append(new)
         offsets.append(int(np.clip(round(trim - found.offset / per_code), 0, 63)))
         shift = common_gain * shift - (vdd - found.output_common) * (times[new] / times[code] - 1)

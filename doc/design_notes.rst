@@ -683,6 +683,12 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   3.45 um units (stage one swinging), 1.33 % with 3.65 um and 9.5 % with 3.85 um (stage two short, see
   "Converter short of full scale"); 0.14 % at tt and 0.37 % at ff_hot with 3.45 um (``signoff sim
   signoff/decisionpipe.toml residue --corner C`` on the cells of commits 4fbd635 and 55f15b5).
+  Attempt 5: 12 um precharge devices, so that CS(k) settles within its window at ss_cold, DAC units of 3.8 um,
+  and the offset codes of the converter rounds moved by the slope between rounds (see "Precharge of CS(k) cut
+  short at ss_cold"). Met: 0.47, 0.86 and 0.42 % at tt, ss_cold and ff_hot, every converter gain within 0.86 %
+  (``DECISIONPIPE_WORKERS=2 signoff sim signoff/decisionpipe.toml residue --corner C`` on the cells of the merge
+  of branch precharge, 37 to 58 CPU minutes a corner). Without the offset slope the same cells gave 0.69 % at
+  ss_cold.
 - **amp_linearity.** Attempt 1: amp_lin reworked for a 0.40 V drop and residue DACs without memory. Result:
   9.43 mV at ss_cold (stage one at the end of its gain trim, gain 1.94), 3.01 mV at tt and 1.04 mV at ff_hot
   (the clean-clone CI run of commit 41ffdd4). Attempt 2: tracking tamp and 2 um level-shift switches. Met:
@@ -829,3 +835,36 @@ Stage one swinging about gain 2 in the converter rounds
 - **Fix:** from the second round on, each stage's gain is taken as the power of Tamp that its last two rounds
   show, with the earlier gain moved to the present input common mode, within 0.5 to 2.5, where its code moved by
   at least 1 % of Tamp.
+- **Failed again:** with the 12 um precharge devices stage one still went -0.52, +0.88 and -0.52 % from gain 2 at
+  ss_cold in rounds one to three, while its offset code went 20, 37 and 26.
+- **Cause:** in conversion stage one's offset moved 0.44 mV an offset code at ss_cold, against 0.25 mV in its
+  fixture's probe, so each round's offset correction overshot by 1.7 times. The offset trim loads one output, and
+  the four rounds fit a gain change of about 0.05 % an offset code beside a gain close to proportional to Tamp
+  (power 0.9), which the power of the last two rounds had taken as Tamp's. The probe's own segment with the trim
+  moved showed under 0.02 % a code; why the fixture and the converter differ is not known.
+- **Fix:** where two rounds used different offset codes, the next offset code follows the slope between them, if
+  that slope lies within a factor of two of the fixture's. Stage one's offset then ended at 0.24 mV and its gain
+  at -0.27 and -0.19 % in rounds three and four at ss_cold, and at +0.03 % in round four at tt (the residue runs
+  of attempt 5 of residue_gain).
+
+Precharge of CS(k) cut short at ss_cold
+---------------------------------------
+
+- **Failed:** at ss_cold the converter rounds raised stage two's gain code to 233 and then 255, and its gain stayed
+  3.5 to 4.3 % short of 2 while its input common mode fell from 0.779 to 0.735 V (CI run of commit b378e36,
+  residue bench; converter_gain_2 3.51 %).
+- **Cause:** amplifier one's 6 um precharge devices charge CS(2) with a time constant of about 0.12 ns at ss_cold,
+  and at code 255 PRE_B is low for only 0.36 ns, from 37 ps after CLKA2 falls (which the end of PB cuts short) to
+  0.1 ns after PA rises. 0.15 ns after PA rose, CS(2) had reached 1.03 to 1.04 V in round four against 1.10 to
+  1.11 V in round one, so a higher code lowered stage two's own input common mode, and with it its gain, by about
+  as much as it added (the round decks of that run, and a 14 ns copy of round four's deck with CLKA1, CLKA2 and
+  PREB2 saved).
+- **Fix:** the precharge devices of amp_lin and amp are 12 um in two fingers, with the inner diffusion on the
+  output, so that the output carries about the junction of the 6 um device; tamp's PRE_B stack, release device
+  and release inverter are 1.5 times wider for the doubled gate load. In the same 14 ns copy stage two's input
+  common mode in the second sample rose from 0.765 to 0.833 V: CS(2) now settles within the window, and the
+  wider device's overlap lifts it about 40 mV above VDD as PRE_B releases (16 um gave 0.850 V). The overlap and
+  junction took 1 % off the DAC step (311.0 mV at tt with 3.75 um units), so the units are 3.8 um, for 314.3 mV
+  (``signoff sim signoff/decisionpipe.toml steps --corner tt``). The shortest precharge window is 0.376 ns at
+  ss_cold, 0.499 ns at the crossed corners, and the release margin at least 58 ps (the timing bench at each
+  corner).

@@ -209,10 +209,9 @@ circuit as it stands.
      - The residue bench's fixtures load CS(k) from a bench switch on tt clocks, so none showed stage two's
        precharge lost at ss_cold at the codes that the search chose.
      - hides a fault
-     - tamp holds each precharge until the phase of the stage before rises, the amplifiers are 1.3 times wider so
-       that gain 2 comes at a shorter Tamp, and the search ends in the whole converter. The residue bench reports
-       every stage's gain there, a row a stage, and the timing bench holds the shortest precharge window as a
-       row.
+     - tamp holds each precharge until the phase before rises, 12 um precharge devices settle CS(k) within that
+       window at ss_cold, and the search ends in the whole converter, whose stage gains are rows, as the shortest
+       window is.
      - residue bench, converter_gain_k; timing bench, precharge_window
      - yes
    * - W1

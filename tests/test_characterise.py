@@ -249,3 +249,28 @@ def test_tamp_power_stays_proportional_where_the_code_barely_moved():
     found = characterise.Check(2.05, 0.0, 0.32, 0.85, 0.9)
     assert characterise.tamp_power(found, earlier, 129, 128, TIMES) == 1.0
     assert characterise.tamp_power(found, None, 200, 128, TIMES) == 1.0
+
+
+def test_converter_codes_take_the_offset_slope_from_the_round_before():
+    # Stage one's offset moved 0.44 mV a code between two rounds where its fixture gave 0.25 mV: the trim moves by
+    # the slope that the rounds show, not by the fixture's.
+    figure = dataclasses.replace(FIGURE, offset_per_code=2.5e-4)
+    earlier_trims = bench.Trims(gain=[128] * 5, offset=[20] + [24] * 4)
+    trims = bench.Trims(gain=[128] * 5, offset=[37] + [24] * 4)
+    earlier = [characterise.Check(1.99, -4.62e-3, 0.32, 0.85, 0.9)] + [characterise.Check(2.0, 0.0, 0.32, 0.85, 0.9)] * 4
+    checks = [characterise.Check(1.99, 2.86e-3, 0.32, 0.85, 0.9)] + earlier[1:]
+    found = characterise.converter_codes([figure] * 5, checks, trims, TIMES, 1.2, (earlier_trims, earlier))
+    assert found.offset[0] == round(37 - 2.86e-3 / ((2.86e-3 + 4.62e-3) / 17))
+    fixture_only = characterise.converter_codes([figure] * 5, checks, trims, TIMES, 1.2)
+    assert fixture_only.offset[0] == round(37 - 2.86e-3 / 2.5e-4)
+
+
+def test_converter_codes_keep_the_fixture_offset_slope_against_an_unsound_one():
+    # Two rounds whose offsets moved against the trim give a slope of the wrong sign, which is not followed.
+    figure = dataclasses.replace(FIGURE, offset_per_code=2.5e-4)
+    earlier_trims = bench.Trims(gain=[128] * 5, offset=[20] + [24] * 4)
+    trims = bench.Trims(gain=[128] * 5, offset=[37] + [24] * 4)
+    earlier = [characterise.Check(1.99, 3e-3, 0.32, 0.85, 0.9)] + [characterise.Check(2.0, 0.0, 0.32, 0.85, 0.9)] * 4
+    checks = [characterise.Check(1.99, 2e-3, 0.32, 0.85, 0.9)] + earlier[1:]
+    found = characterise.converter_codes([figure] * 5, checks, trims, TIMES, 1.2, (earlier_trims, earlier))
+    assert found.offset[0] == round(37 - 2e-3 / 2.5e-4)

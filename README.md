@@ -113,8 +113,8 @@ from stage one up, each stage is checked at the common mode that the trimmed sta
 at most three checks a stage, towards gain 2, and each comparator is trimmed at the common mode of the chain.
 The gains are then settled in the whole converter on 32 held levels, in four 8-sample segments side by side at
 trtol 3. Each round takes every stage's gain at its mean input common mode and corrects its code, taking the gain
-as the power of Tamp that the round before shows, for at most four rounds, and the comparators are trimmed again
-at the converter's common modes. The run writes its block figures to parameters.txt in its folder. The calibration engine and the real-number model
+as the power of Tamp that the round before shows, and moves its offset code by the offset's slope between the
+two rounds, for at most four rounds, and the comparators are trimmed again at the converter's common modes. The run writes its block figures to parameters.txt in its folder. The calibration engine and the real-number model
 will replace this search.
 
 ## Simulation cost
