@@ -714,14 +714,22 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   tt and 19 at ss_cold, where the converter no longer freezes and stage two ends at the top of its gain trim
   (``DECISIONPIPE_WORKERS=3 signoff sim signoff/decisionpipe.toml ramp --corner C`` at commit 985d7fd); not yet run
   at ff_hot. Attempt 5: the amplifiers 1.3 times wider and the search settled in the whole converter. Result:
-  none at tt and ff_hot and 6 at ss_cold (CI run of commit 7d91536), the best so far.
+  none at tt and ff_hot and 6 at ss_cold (CI run of commit 7d91536). Attempt 6: 16 um output switches and DAC
+  units of 3.75 um. Result: none at tt and ff_hot and 8 at ss_cold, codes 0 to 2, 31, 32 and 61 to 63 (CI run of
+  commit b378e36). Attempt 7: 12 um precharge devices, 3.8 um units and one bridge threshold for align as logic.
+  Result: none at tt and ff_hot and 5 at ss_cold, codes 0, 1, 32, 62 and 63, the best so far (CI run of commit
+  2720afe). The ramp from -0.33 to +0.33 V gives codes 2 to 61 only there, so the converter's full scale at
+  ss_cold lies beyond the ramp; stage one's DAC step in conversion is 322 mV there, 311 mV at tt and 297 mV at
+  ff_hot (residue bench, same run).
 - **ramp_monotonic.** Attempt 1: the circuit of attempt 2 above. Result: one backward step at ss_cold, none at tt
   and ff_hot (CI run of commit 7fe7cb3), in the frozen ss_cold ramp. The runs before it had no backward step at
   any corner. Attempt 2: the search changes of attempt 3 above. Result: 5 backward steps at ss_cold with the
   bounded secant alone (same run), and 4 at ss_cold, none at tt and ff_hot, in the CI run of commit 5af7c60.
   Attempt 3: the timing rework of ramp_missing_codes' attempt 4. Result: one backward step at ss_cold and none at
   tt (same runs). With attempt 5 of ramp_missing_codes the row was met at every corner (CI run of commit
-  7d91536).
+  7d91536), and with attempt 6 it read one backward step at tt (CI run of commit b378e36): one code 3 among 7s and
+  8s, stage four's bit, the pattern of the double clock in "Phases clocked twice through the logic's bridge".
+  Attempt 4: that bridge mended. Met at every corner (CI run of commit 2720afe).
 
 Fixture gains against the converter
 -----------------------------------
@@ -867,4 +875,7 @@ Precharge of CS(k) cut short at ss_cold
   junction took 1 % off the DAC step (311.0 mV at tt with 3.75 um units), so the units are 3.8 um, for 314.3 mV
   (``signoff sim signoff/decisionpipe.toml steps --corner tt``). The shortest precharge window is 0.376 ns at
   ss_cold, 0.499 ns at the crossed corners, and the release margin at least 58 ps (the timing bench at each
-  corner).
+  corner). The release lifts the top plates to 1.446 V at ff_hot_wcs, under the 1.5 V of "Device voltages",
+  against 1.43 V before (``signoff sim benches/extra.toml steps --corner ff_hot_wcs``). residue_gain then read
+  0.47, 0.86 and 0.42 % and the sine 33.52 dB at tt, with 2.70 mW against 2.57 mW before (CI run of commit
+  2720afe).

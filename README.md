@@ -23,28 +23,28 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 
 ## Results
 
-The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit b378e36 (78.8 minutes of wall time,
-614 CPU minutes under `/usr/bin/time`), one for each configuration. Each status says whether the figure comes from
+The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 2720afe (85.5 minutes of wall time,
+649 CPU minutes under `/usr/bin/time`), one for each configuration. Each status says whether the figure comes from
 the schematic or from an extracted layout: the comparator and the sampler are drawn and extracted, every other cell
-is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml and SIGNOFF FAIL for the other two, because
-the converter gains of stages three to five at ss_cold, the backward step at tt and the sampler configuration's
-SNDR were not yet in signoff/pending. They stand there now with the other misses and their reasons.
+is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for signoff/decisionpipe.toml,
+and SIGNOFF FAIL for signoff/sampler.toml, whose SNDR row is met on the schematic but fails while six of its cells
+are not drawn; that row was back in signoff/pending after the run, with the misses of the other configuration.
 
 signoff/decisionpipe.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 8 | codes | ss_cold | 0 | 8 | missed on the schematic |
-| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 1 | steps | tt | 0 | 1 | missed on the schematic |
-| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.782 | dB | tt | 33.782 | 33.782 | met on the schematic |
-| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.568 | mW | tt | 2.568 | 2.568 | met on the schematic |
-| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 4.6896 | mV | ss_cold | 1.4257 | 4.6896 | met on the schematic |
-| Reported: the same bench with the auxiliary pair off | no limit | 8.6175 | mV | tt | 7.0101 | 12.665 | measured on the schematic (stretch) |
+| Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 5 | codes | ss_cold | 0 | 5 | missed on the schematic |
+| Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
+| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.524 | dB | tt | 33.524 | 33.524 | met on the schematic |
+| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.7032 | mW | tt | 2.7032 | 2.7032 | met on the schematic |
+| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 4.6193 | mV | ss_cold | 1.1002 | 4.6193 | met on the schematic |
+| Reported: the same bench with the auxiliary pair off | no limit | 8.6195 | mV | tt | 7.0364 | 12.786 | measured on the schematic (stretch) |
 | Comparator offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.4258 | mV | tt sample 4 | 0.019531 | 1.4258 | met |
 | Reported: comparator offset magnitude before trim, fixed mismatch seeds | no limit | 1.4648 | mV | tt sample 1 | 0.41016 | 22.09 | measured (stretch) |
 | Offset trim bank: the smaller of its two reaches | at least 30 | 39.141 | mV | ss_cold sample 4 | 39.141 | 71.523 | met |
-| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 3.5147 | % | ss_cold | 0.2848 | 3.5147 | missed on the schematic |
-| Largest step of any amplifier's gain trim | at most 0.5 | 0.2954 | % | ff_hot | 0.2559 | 0.2954 | met on the schematic |
+| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 0.855 | % | ss_cold | 0.4223 | 0.855 | met on the schematic |
+| Largest step of any amplifier's gain trim | at most 0.5 | 0.3079 | % | ff_hot | 0.2582 | 0.3079 | met on the schematic |
 | Model with block figures of that corner and seed, input near fs/2, after calibration: SNDR | at least 32 |  | dB |  |  |  | not measured |
 | Stretch: model SNDR | at least 34 |  | dB |  |  |  | not measured (stretch) |
 | Stretch: model SFDR | at least 42 |  | dB |  |  |  | not measured (stretch) |
@@ -55,12 +55,12 @@ signoff/decisionpipe.toml:
 | Calibration engine, worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Calibration engine, worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | align on kit flip-flops and align as logic, each against the code of the decisions fed to it, 24 random samples | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Whole converter at the trims applied, CS(1) precharged by its own tamp on clkgen's edges: \|residue gain of stage 1 / 2 - 1\| | at most 1 | 0.6773 | % | ss_cold | 0.1718 | 0.6773 | met on the schematic |
-| Whole converter at the trims applied, CS(2) precharged by its own tamp on clkgen's edges: \|residue gain of stage 2 / 2 - 1\| | at most 1 | 3.5147 | % | ss_cold | 0.021 | 3.5147 | missed on the schematic |
-| Whole converter at the trims applied, CS(3) precharged by its own tamp on clkgen's edges: \|residue gain of stage 3 / 2 - 1\| | at most 1 | 1.4272 | % | ss_cold | 0.1065 | 1.4272 | missed on the schematic |
-| Whole converter at the trims applied, CS(4) precharged by its own tamp on clkgen's edges: \|residue gain of stage 4 / 2 - 1\| | at most 1 | 2.1696 | % | ss_cold | 0.0054 | 2.1696 | missed on the schematic |
-| Whole converter at the trims applied, CS(5) precharged by its own tamp on clkgen's edges: \|residue gain of stage 5 / 2 - 1\| | at most 1 | 1.4755 | % | ss_cold | 0.1745 | 1.4755 | missed on the schematic |
-| clkgen and two tamps with their loads: shortest precharge window of CS(k) over every gain code | at least 0.35 | 0.36391 | ns | ss_cold | 0.36391 | 0.73925 | met on the schematic |
+| Whole converter at the trims applied, CS(1) precharged by its own tamp on clkgen's edges: \|residue gain of stage 1 / 2 - 1\| | at most 1 | 0.4223 | % | ff_hot | 0.0282 | 0.4223 | met on the schematic |
+| Whole converter at the trims applied, CS(2) precharged by its own tamp on clkgen's edges: \|residue gain of stage 2 / 2 - 1\| | at most 1 | 0.1448 | % | ss_cold | 0.0622 | 0.1448 | met on the schematic |
+| Whole converter at the trims applied, CS(3) precharged by its own tamp on clkgen's edges: \|residue gain of stage 3 / 2 - 1\| | at most 1 | 0.6561 | % | ss_cold | 0.0732 | 0.6561 | met on the schematic |
+| Whole converter at the trims applied, CS(4) precharged by its own tamp on clkgen's edges: \|residue gain of stage 4 / 2 - 1\| | at most 1 | 0.5517 | % | ss_cold | 0.1209 | 0.5517 | met on the schematic |
+| Whole converter at the trims applied, CS(5) precharged by its own tamp on clkgen's edges: \|residue gain of stage 5 / 2 - 1\| | at most 1 | 0.855 | % | ss_cold | 0.0194 | 0.855 | met on the schematic |
+| clkgen and two tamps with their loads: shortest precharge window of CS(k) over every gain code | at least 0.35 | 0.37613 | ns | ss_cold | 0.37613 | 0.74385 | met on the schematic |
 | Reported: the comparator output latch's deadband, inputs near the threshold after a decision the other way, at every corner | no limit | 0.23438 | mV | tt | 0.078125 | 0.78125 | measured on the schematic (stretch) |
 
 signoff/comparator.toml:
@@ -73,7 +73,7 @@ signoff/sampler.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 12.485 | dB | tt | 12.485 | 12.485 | missed on the schematic |
+| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.391 | dB | tt | 33.391 | 33.391 | met on the schematic |
 
 ## Use
 
@@ -119,26 +119,26 @@ will replace this search.
 
 ## Simulation cost
 
-CPU time of single bench runs through `signoff sim` on 8 cores shared with three to five other runs, at commit
-4fbd635 (output switches 16 um) or 55f15b5 (DAC units 3.85 um), which cost the same within a few percent. Command
-benches are counted from the CPU seconds that every ngspice run leaves beside its log (`python3 -m
-decisionpipe.cost FOLDER`, which splits off the characterisation), deck benches from `/usr/bin/time`. The ramp and
-the comparator were not run in this way at these commits; the ramp's figures are from the CI run of commit 5af7c60,
-before the converter rounds, which now add about 22 CPU minutes to every characterisation.
+CPU time of single bench runs. Command benches are counted from the CPU seconds that every ngspice run leaves beside
+its log (`python3 -m decisionpipe.cost FOLDER`, which splits off the characterisation), in the clean-clone CI run
+of commit 2720afe on 8 cores shared by all its runs. Deck benches are counted with `/usr/bin/time` around `signoff
+sim` on the cells of that commit, beside three to five other runs; the comparator was not run in this way at that
+commit, and its figure is from commit 7fe7cb3, whose comparator is the same.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| ramp, each corner (four 64-sample segments, align as logic; CI run of commit 5af7c60) | 34.8 to 38.6 | 51.1 to 61.4 |
-| sine, tt (two 64-sample segments, align on kit flip-flops) | 57.1 | 19.4 |
-| residue, each corner (the search's own checks and converter rounds) | 57.0 to 62.2 | 0 |
-| linearity, each corner | 3.1 to 3.4 | 6.9 to 7.7 |
-| align, each corner | | 1.6 to 1.7 |
+| ramp, each corner (four 64-sample segments, align as logic) | 41.8 to 65.3 | 25.1 to 30.3 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 65.3 | 19.7 |
+| sine, tt, signoff/sampler.toml (align as logic) | 65.2 | 14.7 |
+| residue, each corner (the search's own checks and converter rounds) | 41.6 to 64.1 | 0 |
+| linearity, each corner | 3.5 to 3.8 | 7.9 to 8.5 |
+| align, each corner (ff_hot_low, a crossed corner) | | 1.5 |
 | comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
-| deadband, each corner (clocked by clkgen) | | 1.0 to 1.2 |
-| timing, each corner | | 0.5 to 0.7 |
-| steps, one corner | | 0.8 to 1.0 |
+| deadband, each corner (clocked by clkgen; commits 4fbd635 and 55f15b5, whose comparator and clkgen are the same) | | 1.0 to 1.2 |
+| timing, each corner | | 0.5 to 0.65 |
+| steps, one corner | | 0.8 to 0.9 |
 
-The CI run of commit b378e36 took 78.8 minutes of wall time and 614 CPU minutes, against an aim of 30 minutes.
+The CI run of commit 2720afe took 85.5 minutes of wall time and 649 CPU minutes, against an aim of 30 minutes.
 
 ## Layout of the project
 
