@@ -686,9 +686,9 @@ Each attempt is a change of the circuit or of the trim search aimed at the row, 
   Attempt 5: 12 um precharge devices, so that CS(k) settles within its window at ss_cold, DAC units of 3.8 um,
   and the offset codes of the converter rounds moved by the slope between rounds (see "Precharge of CS(k) cut
   short at ss_cold"). Met: 0.47, 0.86 and 0.42 % at tt, ss_cold and ff_hot, every converter gain within 0.86 %
-  (``DECISIONPIPE_WORKERS=2 signoff sim signoff/decisionpipe.toml residue --corner C`` on the cells of the merge
-  of branch precharge, 37 to 58 CPU minutes a corner). Without the offset slope the same cells gave 0.69 % at
-  ss_cold.
+  (``DECISIONPIPE_WORKERS=2 signoff sim signoff/decisionpipe.toml residue --corner C`` on the cells of commit
+  2720afe, 37 to 58 CPU minutes a corner, and the same in the CI run of that commit). Without the offset slope
+  the same cells gave 0.69 % at ss_cold.
 - **amp_linearity.** Attempt 1: amp_lin reworked for a 0.40 V drop and residue DACs without memory. Result:
   9.43 mV at ss_cold (stage one at the end of its gain trim, gain 1.94), 3.01 mV at tt and 1.04 mV at ff_hot
   (the clean-clone CI run of commit 41ffdd4). Attempt 2: tracking tamp and 2 um level-shift switches. Met:
@@ -843,12 +843,14 @@ Stage one swinging about gain 2 in the converter rounds
 - **Fix:** from the second round on, each stage's gain is taken as the power of Tamp that its last two rounds
   show, with the earlier gain moved to the present input common mode, within 0.5 to 2.5, where its code moved by
   at least 1 % of Tamp.
-- **Failed again:** with the 12 um precharge devices stage one still went -0.52, +0.88 and -0.52 % from gain 2 at
-  ss_cold in rounds one to three, while its offset code went 20, 37 and 26.
+- **Failed again:** with the 12 um precharge devices stage one still went -0.52, +0.88, -0.52 and +0.44 % from
+  gain 2 at ss_cold in rounds one to four, while its offset code went 20, 37, 26 and 34 (``DECISIONPIPE_WORKERS=3
+  signoff sim signoff/decisionpipe.toml residue --corner ss_cold`` on the cells of commit 2720afe, without the fix
+  below).
 - **Cause:** in conversion stage one's offset moved 0.44 mV an offset code at ss_cold, against 0.25 mV in its
   fixture's probe, so each round's offset correction overshot by 1.7 times. The offset trim loads one output, and
-  the four rounds fit a gain change of about 0.05 % an offset code beside a gain close to proportional to Tamp
-  (power 0.9), which the power of the last two rounds had taken as Tamp's. The probe's own segment with the trim
+  four rounds of that run fit a gain change of about 0.05 % an offset code beside a gain close to proportional to
+  Tamp (power 0.9), which the power of the last two rounds had taken as Tamp's. The probe's own segment with the trim
   moved showed under 0.02 % a code; why the fixture and the converter differ is not known.
 - **Fix:** where two rounds used different offset codes, the next offset code follows the slope between them, if
   that slope lies within a factor of two of the fixture's. Stage one's offset then ended at 0.24 mV and its gain
