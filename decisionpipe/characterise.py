@@ -166,11 +166,16 @@ def next_codes(item, history, times):
                 predict = found.gain + (times - times[code]) * secant
         if trim_before != trim:
             # The bank's bits are not exactly binary, so the slope between the two checked codes serves better.
-            seen_offset = seen.offset * times[code] / times[before]
-            slope = (found.offset - seen_offset) / (trim - trim_before)
+            slope = offset_slope(found, code, trim, seen, before, trim_before, times)
             per_code = slope if slope * item.offset_per_code > 0 else per_code
     return (int(np.argmin(np.abs(predict - TARGET))),
             int(np.clip(round(trim - found.offset / per_code), 0, 63)))
+
+
+def offset_slope(found, code, trim, seen, seen_code, seen_trim, times):
+    """Offset per offset code between two checks at different offset codes, the earlier offset moved to the later
+    check's integration time."""
+    return (found.offset - seen.offset * times[code] / times[seen_code]) / (trim - seen_trim)
 
 
 def trim_stage(context, k, item, common, span, times):
@@ -369,9 +374,8 @@ def converter_codes(figures, checks, trims, times, vdd, earlier=None):
         if earlier_found is not None and earlier_trim != trim:
             # In conversion stage one's offset moved 1.7 times as much a code as in its fixture at ss_cold, which
             # swung its trim, and its gain with it, from round to round; the slope between two rounds serves better.
-            seen = earlier_found.offset * times[code] / times[earlier_code]
-            offset_slope = (found.offset - seen) / (trim - earlier_trim)
-            per_code = offset_slope if within(offset_slope, per_code) else per_code
+            measured = offset_slope(found, code, trim, earlier_found, earlier_code, earlier_trim, times)
+            per_code = measured if within(measured, per_code) else per_code
         gains.append(new)
         offsets.append(int(np.clip(round(trim - found.offset / per_code), 0, 63)))
         shift = common_gain * shift - (vdd - found.output_common) * (times[new] / times[code] - 1)

@@ -257,7 +257,8 @@ def test_converter_codes_take_the_offset_slope_from_the_round_before():
     figure = dataclasses.replace(FIGURE, offset_per_code=2.5e-4)
     earlier_trims = bench.Trims(gain=[128] * 5, offset=[20] + [24] * 4)
     trims = bench.Trims(gain=[128] * 5, offset=[37] + [24] * 4)
-    earlier = [characterise.Check(1.99, -4.62e-3, 0.32, 0.85, 0.9)] + [characterise.Check(2.0, 0.0, 0.32, 0.85, 0.9)] * 4
+    settled = characterise.Check(2.0, 0.0, 0.32, 0.85, 0.9)
+    earlier = [characterise.Check(1.99, -4.62e-3, 0.32, 0.85, 0.9)] + [settled] * 4
     checks = [characterise.Check(1.99, 2.86e-3, 0.32, 0.85, 0.9)] + earlier[1:]
     found = characterise.converter_codes([figure] * 5, checks, trims, TIMES, 1.2, (earlier_trims, earlier))
     assert found.offset[0] == round(37 - 2.86e-3 / ((2.86e-3 + 4.62e-3) / 17))
