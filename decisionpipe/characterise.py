@@ -261,6 +261,9 @@ class Check:
     decisions: int = 2
     common_slope: float = 0.0
     common_gain: float = 0.0
+    # Output error with the sign of the stage before's decision, and the rms of what the conversion fit leaves
+    settling: float = 0.0
+    residual: float = 0.0
 
 
 def check_one(context, k, code, trim, common, span, name):
@@ -284,33 +287,48 @@ def converter_levels(count=CONVERTER_SAMPLES, span=CONVERTER_SPAN):
     return [span * (2 * ((0.3 + n * 0.6180339887) % 1.0) - 1) for n in range(count)]
 
 
-def conversion_fit(record, common_term):
-    """One stage's transfer in conversion, V(k+1) = G V + b V (cm - mean cm) + c V^3 - s D + O, with the common-mode
-    term where `common_term` is set, and without the step where the stage took one decision on every sample. Gives
-    G, O, c, D (None without the step) and b / G, the relative change of gain per volt of input common mode."""
+def conversion_fit(record, common_term, previous=None):
+    """One stage's transfer in conversion, V(k+1) = G V + b V (cm - mean cm) + c V^3 - s D + e p + O, with the
+    common-mode term where `common_term` is set, without the step where the stage took one decision on every sample,
+    and with the term in p = 2 d - 1 of the stage before (`previous`) where the other columns do not hold it. That stage's DAC is
+    still settling when this stage's phase rises at a slow corner, so its input carries an error with the sign of that
+    decision, and on 32 levels such an error left out of the fit is partly taken as gain. Gives G, O, c, D
+    (None without the step), b / G, e (0 without the term) and the rms of what the fit leaves."""
     held, sign = record.held, 2 * record.decided - 1
     columns = [held, np.ones(len(held)), held ** 3]
-    if len(set(sign)) > 1:
+    stepped = len(set(sign)) > 1
+    if stepped:
         columns.append(-sign)
     if common_term:
         columns.append(held * (record.input_common - np.mean(record.input_common)))
-    solution, *_ = np.linalg.lstsq(np.column_stack(columns), record.residue, rcond=None)
+    # The term is left out where the decision before is one on every sample, or follows this stage's own.
+    rank = np.linalg.matrix_rank
+    settling = previous is not None and rank(np.column_stack(columns + [previous])) > rank(np.column_stack(columns))
+    if settling:
+        columns.append(2 * np.asarray(previous) - 1.0)
+    matrix = np.column_stack(columns)
+    solution, *_ = np.linalg.lstsq(matrix, record.residue, rcond=None)
+    left = record.residue - matrix @ solution
     gain, offset, cubic = solution[:3]
-    step = solution[3] if len(set(sign)) > 1 else None
-    return gain, offset, cubic, step, (solution[-1] / gain if common_term else 0.0)
+    step = solution[3] if stepped else None
+    slope = solution[3 + stepped] / gain if common_term else 0.0
+    return (gain, offset, cubic, step, slope, solution[-1] if settling else 0.0,
+            float(np.sqrt(np.mean(left ** 2))))
 
 
 def stage_checks(inputs, commons, decided):
     """Every stage's figures from the inputs that the converter held, sample by sample: the best-line gain over
     +-span, with span the DAC step of the stage before it (its own for stage one). From stage two on, each stage's
     input common mode moves with the signal by up to about 0.1 V and its gain with it, so the gain is taken at its
-    mean input common mode, with that dependence fitted apart; stage one's input common mode is the bench's. The
-    output common mode is fitted against the input's, beside the square of the input, for its common-mode gain."""
+    mean input common mode, with that dependence fitted apart, and free of the stage before's decision. Stage one's
+    input common mode is the bench's. The output common mode is fitted against the input's, beside the square of the
+    input, for its common-mode gain."""
     found = []
     span = None
     for k in range(STAGES):
         record = stage.Record(inputs[:, k], inputs[:, k + 1], decided[:, k], commons[:, k], commons[:, k + 1])
-        gain, offset, cubic, step, slope = conversion_fit(record, k > 0)
+        gain, offset, cubic, step, slope, settling, left = conversion_fit(record, k > 0,
+                                                                          decided[:, k - 1] if k > 0 else None)
         step = step if step is not None else (span if span is not None else FULL_SCALE)
         span = step if span is None else span
         moved = record.input_common - np.mean(record.input_common)
@@ -318,7 +336,8 @@ def stage_checks(inputs, commons, decided):
         (_, common_gain, _), *_ = np.linalg.lstsq(matrix, record.output_common, rcond=None)
         found.append(Check(best_line_gain(gain, cubic, span), float(offset), float(step),
                            float(np.mean(commons[:, k + 1])), float(np.mean(commons[:, k])),
-                           len(set(record.decided)), float(slope), float(common_gain) if k > 0 else 0.0))
+                           len(set(record.decided)), float(slope), float(common_gain) if k > 0 else 0.0,
+                           float(settling), left))
         span = step
     return found
 

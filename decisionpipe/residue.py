@@ -21,6 +21,10 @@ def main():
         if item.decisions > 1:
             print(f"dac_step_{k}_mv = {item.step * 1e3:.3f}")
         print(f"offset_{k}_mv = {item.offset * 1e3:.3f}")
+        # The output error with the sign of the decision of the stage before (none for stage one), and the rms of
+        # what the conversion fit leaves, which shows whether the fit's form holds the stage.
+        print(f"settling_error_{k}_mv = {item.settling * 1e3:.3f}")
+        print(f"fit_residual_{k}_mv = {item.residual * 1e3:.3f}")
         print(f"input_common_{k}_v = {item.input_common:.4f}")
         print(f"gain_code_{k} = {plan.trims.gain[k - 1]}")
         print(f"offset_code_{k} = {plan.trims.offset[k - 1]}")

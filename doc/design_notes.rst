@@ -881,3 +881,32 @@ Precharge of CS(k) cut short at ss_cold
   against 1.43 V before (``signoff sim benches/extra.toml steps --corner ff_hot_wcs``). residue_gain then read
   0.47, 0.86 and 0.42 % and the sine 33.52 dB at tt, with 2.70 mW against 2.57 mW before (CI run of commit
   2720afe).
+
+Decision of the stage before taken as gain at ss_cold
+-----------------------------------------------------
+
+- **Failed:** at ss_cold the converter check fitted V(k+1) = G V + b V (cm - mean cm) + c V^3 - s D + O with no
+  term in the decision of the stage before, and so read converter_gain_5 at 0.855 % with stage five at gain code
+  157 (CI run of commit 2720afe). With that term fitted, the same search on the same cells ended with stage five
+  at code 141, and the fitted error with the sign of the decision before was -5.2, -15.6, -3.8 and -10.6 mV at the
+  outputs of stages two to five (``DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml residue --corner
+  ss_cold`` on the cells of commit e9e76a8 with the new fit). On 32 levels an unfitted error of that kind is partly
+  taken as gain.
+- **Cause, first part:** in conversion at ss_cold EDGEB rises 0.97 ns into its phase, the DAC's enable latch took
+  0.3 ns more to raise EN into the NAND gates, and the 6 um driver PMOS, with 0.8 V of gate drive, raised its half
+  over 0.5 ns, so the halves were still moving when the next phase rose: stage three's input moved by 16.7 mV with
+  the sign of stage two's decision over the last 100 ps before its read (a scratch run of the pipeline at ss_cold at
+  those codes, 12 held levels, 10 ps steps, stage inputs and the plates of stage two's DAC saved).
+- **Fix:** the conversion fit carries a term in the decision of the stage before wherever the other columns do not
+  hold it, and the residue bench prints that term (settling_error_k_mv) and the rms that the fit leaves
+  (fit_residual_k_mv). In res_dac and res_dac1 the enable latch's PMOS stack is 6 um, the NAND gates' NMOS 2 um and
+  their release PMOS 4 um, the driver PMOS 16 um, the rest NMOS 3 um, the returns 6 um, the common-mode units'
+  stack 1.4 um, and the reference decoupling 2 pF a DAC. In the step bench's first cycle at ss_cold the step now
+  settles within 0.5 mV 0.55 ns after EDGE, against 0.9 ns before (scratch copies of benches/steps.sp at 5 ps
+  steps), and in the same scratch pipeline run the move over the last 100 ps before each read fell to 1 to 2 mV.
+- **Still open:** the fitted term did not fall with it: -6.7, -12.2, -6.7 and -10.8 mV in the first converter round
+  at ss_cold on the new cells, against -4.8, -14.0, -3.6 and -10.0 mV on the old (the residue runs above, round one
+  of each). In the scratch runs each stage's input shifts by 3 to 4 mV with the sign of the decision before during
+  the first 0.6 ns of its own amplifier's integration, with the DAC settled; what moves it has not been found. The
+  fit takes the term apart, so the gains are trimmed free of it, but it acts on the converter as a step error of
+  the stage before (signoff/pending, previous_decision_error).

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation only. The first review found
 the ten faults R1 to R10; the second raised four more cases (S1 to S4). The first circuit was then reviewed with
-its CI run and profiling runs (V1 to V9), and its calibration paths and model by hand (W1 to W4). The table keeps
+its CI run and profiling runs (V1 to V10), and its calibration paths and model by hand (W1 to W4). The table keeps
 what each one became in this circuit and which run covers it. "Run" says whether that run has been made on the
 circuit as it stands.
 
@@ -213,6 +213,12 @@ circuit as it stands.
        window at ss_cold, and the search ends in the whole converter, whose stage gains are rows, as the shortest
        window is.
      - residue bench, converter_gain_k; timing bench, precharge_window
+     - yes
+   * - V10
+     - The converter check fitted no term in the previous stage's decision; at ss_cold that error read as gain.
+     - hides a fault
+     - Term fitted and printed with the fit's residual; faster DAC halves.
+     - residue bench, settling_error_k_mv
      - yes
    * - W1
      - The test step raises one side only, so the common mode moves by 80 mV.

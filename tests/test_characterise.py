@@ -109,8 +109,9 @@ def test_next_codes_moves_the_offset_trim_against_the_offset():
 
 # WHOLE CONVERTER
 
-def pipeline_record(gains, levels, step=0.32, offsets=None):
-    """Inputs held by six stages when each stage k forms G_k v - s D + O_k, with decisions by sign."""
+def pipeline_record(gains, levels, step=0.32, offsets=None, settling=0.0):
+    """Inputs held by six stages when each stage k forms G_k v - s D + O_k, with decisions by sign, and from stage
+    two on an error `settling` with the sign of the decision before."""
     offsets = offsets or [0.0] * len(gains)
     count = len(levels)
     inputs, decided = np.zeros((count, 6)), np.zeros((count, 6), dtype=int)
@@ -120,6 +121,8 @@ def pipeline_record(gains, levels, step=0.32, offsets=None):
         if k < 5:
             sign = 2 * decided[:, k] - 1
             inputs[:, k + 1] = gains[k] * inputs[:, k] - sign * step + offsets[k]
+            if k > 0:
+                inputs[:, k + 1] += settling * (2 * decided[:, k - 1] - 1)
     commons = np.full((count, 6), 0.9)
     return inputs, commons, decided
 
@@ -140,6 +143,17 @@ def test_stage_checks_recover_each_stage_in_its_place():
     assert [item.gain for item in found] == pytest.approx(gains, rel=1e-9)
     assert [item.offset for item in found] == pytest.approx(offsets, abs=1e-12)
     assert [item.step for item in found] == pytest.approx([0.3] * 5, rel=1e-9)
+
+
+def test_stage_checks_keep_the_decision_before_out_of_the_gain():
+    # A DAC still settling when the next phase rises leaves an error with the sign of its decision; over the whole
+    # span it is fitted apart, and the gain and what the fit leaves come out clean.
+    gains = [2.0, 2.01, 1.99, 2.0, 2.02]
+    inputs, commons, decided = pipeline_record(gains, characterise.converter_levels(32, 0.31), 0.31, settling=-0.012)
+    found = characterise.stage_checks(inputs, commons, decided)
+    assert [item.gain for item in found] == pytest.approx(gains, rel=1e-9)
+    assert [item.settling for item in found] == pytest.approx([0.0] + [-0.012] * 4, abs=1e-12)
+    assert max(item.residual for item in found) < 1e-12
 
 
 def test_stage_checks_report_a_frozen_stage_by_its_gain():

@@ -99,7 +99,7 @@ and 1e-4.
 | sine | whole converter with align on kit flip-flops, 128 coherent samples near fs/2 in two 64-sample segments side by side | sndr_db, sfdr_db, power_mw |
 | ramp | whole converter with align as logic under d_cosim, 256 samples from -0.33 to +0.33 V in four segments | missing_codes, backward_steps |
 | linearity | stage one in its fixture, 33 levels over +-0.32 V, with and without the auxiliary pair, and stage three | deviation_mv, deviation_noaux_mv, deviation_stage3_mv, aux_margin_mv |
-| residue | the trim search's own checks: every stage in the whole converter at the final codes, and in its fixture | gain_error_k_pct, fixture_gain_error_k_pct, dac_step_k_mv, gain_step_pct, gain_common_slope_k_pct |
+| residue | the trim search's own checks: every stage in the whole converter at the final codes, and in its fixture | gain_error_k_pct, settling_error_k_mv, fit_residual_k_mv, fixture_gain_error_k_pct, dac_step_k_mv, gain_step_pct, gain_common_slope_k_pct |
 | comparator | the comparator alone, 8 mismatch seeds a corner | offset_trimmed_mv, offset_untrimmed_mv, trim_range_mv |
 | deadband | the comparator clocked by clkgen, near its threshold after a decision the other way, once a corner | deadband_mv |
 | timing | clkgen and the tamps of stages four and five with their loads, gain codes 0, 128, 192, 231 and 255 | precharge_window_min_ns, precharge_window_231_ns, release_margin_min_ns, precharge_delay_min_ns, edge_delay_a_ns, edge_delay_b_ns |
