@@ -29,6 +29,9 @@ the schematic or from an extracted layout: the comparator and the sampler are dr
 is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for signoff/decisionpipe.toml,
 and SIGNOFF FAIL for signoff/sampler.toml, whose SNDR row is met on the schematic but fails while six of its cells
 are not drawn; that row was back in signoff/pending after the run, with the misses of the other configuration.
+amp_linearity is met by stage one in its fixture; in the whole converter at ss_cold the schematic stage one misses
+the 5 mV limit (6.2 mV over ±0.31 V on the cells of commit e9e76a8, fitted with one slope, one step and one offset
+from the residue bench's last converter round at that corner, outside CI).
 
 signoff/decisionpipe.toml:
 
