@@ -170,5 +170,9 @@ XPTP TOPP VSS cparasitic c=1.5f $ top plates and wiring
 XPTN TOPN VSS cparasitic c=1.5f $ top plates and wiring
 
 * REFERENCE DECOUPLING
-XDEC VREFP VREFN cap_cmim w=36.4u l=36.4u $ 2 pF, holds the references against the other stages' steps and returns
+XDEC VREFP VREFN cap_cmim w=18.2u l=18.2u $ 0.5 pF beside the switches
+* The references come through 10 ohm each, and every stage's steps and returns draw on them. Without a large
+* capacitor VREFP - VREFN recovers during the next stage's integration and shifts the residue that it integrates,
+* with the sign of this DAC's decision. A gate capacitor, denser than cap_cmim, holds them through the cycle.
+XDECM VREFN VREFP VREFN VSS sg13_lv_nmos w=10u l=1u m=154 $ 19 pF at 0.8 V, inverted; 1 um channels for a short RC
 .ends res_dac1

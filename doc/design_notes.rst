@@ -892,21 +892,29 @@ Decision of the stage before taken as gain at ss_cold
   outputs of stages two to five (``DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml residue --corner
   ss_cold`` on the cells of commit e9e76a8 with the new fit). On 32 levels an unfitted error of that kind is partly
   taken as gain.
-- **Cause, first part:** in conversion at ss_cold EDGEB rises 0.97 ns into its phase, the DAC's enable latch took
-  0.3 ns more to raise EN into the NAND gates, and the 6 um driver PMOS, with 0.8 V of gate drive, raised its half
-  over 0.5 ns, so the halves were still moving when the next phase rose: stage three's input moved by 16.7 mV with
-  the sign of stage two's decision over the last 100 ps before its read (a scratch run of the pipeline at ss_cold at
-  those codes, 12 held levels, 10 ps steps, stage inputs and the plates of stage two's DAC saved).
+- **Cause:** two effects, each with the sign of the decision before. In conversion at ss_cold EDGEB rises 0.97 ns
+  into its phase, the DAC's enable latch took 0.3 ns more to raise EN into the NAND gates, and the 6 um driver
+  PMOS, with 0.8 V of gate drive, raised its half over 0.5 ns, so the halves were still moving when the next
+  phase rose. And VREFP - VREFN, drawn on by every stage's steps and returns through the bench's 10 ohm sources,
+  sat about 20 mV low at the phase edge and recovered during the next amplifier's integration, which moved the
+  input that amplifier integrated away from the held value. These scratch runs ran the pipeline at ss_cold at the
+  codes above on 12 held levels at 10 ps steps, and fitted two figures at each stage input against the decision
+  before, beside the held value and the stage's own decision: the move over the last 100 ps before the read, and
+  the mean over the first 0.6 ns of the stage's phase less the held value. On the old cells they were -5.6, -16.7,
+  -4.9, -10.4 and -5.5 mV and -2.3, -5.1, -1.8, -4.0 and -2.0 mV at stages two to six. With the halves made
+  faster alone the first fell to 0.8 to 2.2 mV and the second stayed at 3.1 to 3.9 mV, and in the converter the
+  fitted term did not fall (-6.7, -12.2, -6.7 and -10.8 mV in round one of the residue bench at ss_cold, against
+  -4.8, -14.0, -3.6 and -10.0 mV on the old cells). With ideal references both stayed under 0.6 mV.
 - **Fix:** the conversion fit carries a term in the decision of the stage before wherever the other columns do not
   hold it, and the residue bench prints that term (settling_error_k_mv) and the rms that the fit leaves
   (fit_residual_k_mv). In res_dac and res_dac1 the enable latch's PMOS stack is 6 um, the NAND gates' NMOS 2 um and
-  their release PMOS 4 um, the driver PMOS 16 um, the rest NMOS 3 um, the returns 6 um, the common-mode units'
-  stack 1.4 um, and the reference decoupling 2 pF a DAC. In the step bench's first cycle at ss_cold the step now
-  settles within 0.5 mV 0.55 ns after EDGE, against 0.9 ns before (scratch copies of benches/steps.sp at 5 ps
-  steps), and in the same scratch pipeline run the move over the last 100 ps before each read fell to 1 to 2 mV.
-- **Still open:** the fitted term did not fall with it: -6.7, -12.2, -6.7 and -10.8 mV in the first converter round
-  at ss_cold on the new cells, against -4.8, -14.0, -3.6 and -10.0 mV on the old (the residue runs above, round one
-  of each). In the scratch runs each stage's input shifts by 3 to 4 mV with the sign of the decision before during
-  the first 0.6 ns of its own amplifier's integration, with the DAC settled; what moves it has not been found. The
-  fit takes the term apart, so the gains are trimmed free of it, but it acts on the converter as a step error of
-  the stage before (signoff/pending, previous_decision_error).
+  their release PMOS 4 um, the driver PMOS 16 um, the rest NMOS 3 um, the returns 6 um and the common-mode units'
+  stack 1.4 um: in the step bench's first cycle at ss_cold the step settles within 0.5 mV 0.55 ns after EDGE,
+  against 0.9 ns before (scratch copies of benches/steps.sp at 5 ps steps). Each DAC also holds a 19 pF gate
+  capacitor between VREFP and VREFN beside its 0.5 pF cap_cmim. In the scratch runs both figures then lay within
+  0.7 mV at every stage input; with the capacitor and the old halves the move over the last 100 ps still reached
+  11.5 mV at stage three, and with 10 pF a DAC the mean reached 0.8 mV. In the first converter round at ss_cold
+  the fitted term was then -1.6, -2.1, -1.7 and -1.2 mV at the outputs of stages two to five, with 0.6 to 0.8 mV
+  rms left by the fit (the characterisation of ``DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml ramp
+  --corner ss_cold`` on these cells), and stage one's deviation in its fixture 4.26 mV at ss_cold, against 4.62 mV
+  (``DECISIONPIPE_WORKERS=2 signoff sim signoff/decisionpipe.toml linearity --corner ss_cold``).

@@ -217,9 +217,9 @@ circuit as it stands.
      - residue bench, converter_gain_k; timing bench, precharge_window
      - yes
    * - V10
-     - The converter check fitted no term in the previous stage's decision; at ss_cold that error read as gain.
+     - The converter check had no term in the previous stage's decision; at ss_cold it read as gain.
      - hides a fault
-     - Term fitted and printed with the fit's residual; faster DAC halves.
+     - Term fitted, printed with the fit's residual; faster DAC halves; 19 pF reference decoupling a DAC.
      - residue bench, settling_error_k_mv
      - yes
    * - W1
