@@ -31,7 +31,15 @@ and SIGNOFF FAIL for signoff/sampler.toml, whose SNDR row is met on the schemati
 are not drawn; that row was back in signoff/pending after the run, with the misses of the other configuration.
 amp_linearity is met by stage one in its fixture; in the whole converter at ss_cold the schematic stage one misses
 the 5 mV limit (6.2 mV over ±0.31 V on the cells of commit e9e76a8, fitted with one slope, one step and one offset
-from the residue bench's last converter round at that corner, outside CI).
+from the residue bench's last converter round at that corner, outside CI; on the present cells the first converter
+round at ss_cold gave 4.64 mV, and the final codes have not been measured in this way).
+
+These tables come before commits e978f2a and 9871669: the residue bench now fits each stage free of the decision of
+the stage before, and the residue DACs have faster halves and 19 pF of reference decoupling each. The clean-clone
+CI run of commit 9871669 had not finished when these lines were written. Of its rows that had, comparator.toml
+ended SIGNOFF PASS, amp_linearity read 0.78, 4.26 and 1.36 mV at tt, ss_cold and ff_hot, the shortest precharge
+window 0.376 ns at ss_cold, and align_logic 0 codes. Its residue, ramp and sine rows, and the other two verdicts,
+were not yet known.
 
 signoff/decisionpipe.toml:
 
@@ -115,7 +123,8 @@ input capacitor and the next stage as load. Every stage is probed at two input c
 from stage one up, each stage is checked at the common mode that the trimmed stage before it gives and corrected,
 at most three checks a stage, towards gain 2, and each comparator is trimmed at the common mode of the chain.
 The gains are then settled in the whole converter on 32 held levels, in four 8-sample segments side by side at
-trtol 3. Each round takes every stage's gain at its mean input common mode and corrects its code, taking the gain
+trtol 3. Each round takes every stage's gain at its mean input common mode, with a term in the decision of the
+stage before fitted apart, and corrects its code, taking the gain
 as the power of Tamp that the round before shows, and moves its offset code by the offset's slope between the
 two rounds, for at most four rounds, and the comparators are trimmed again at the converter's common modes. The run writes its block figures to parameters.txt in its folder. The calibration engine and the real-number model
 will replace this search.
@@ -138,8 +147,8 @@ commit, and its figure is from commit 7fe7cb3, whose comparator is the same.
 | align, each corner (ff_hot_low, a crossed corner) | | 1.5 |
 | comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
 | deadband, each corner (clocked by clkgen; commits 4fbd635 and 55f15b5, whose comparator and clkgen are the same) | | 1.0 to 1.2 |
-| timing, each corner | | 0.5 to 0.65 |
-| steps, one corner | | 0.8 to 0.9 |
+| timing, each corner (commit 9871669, beside its CI run on a machine loaded about three times over) | | 1.16 |
+| steps, each corner (commit 9871669, beside its CI run on a machine loaded about three times over) | | 1.8 to 2.0 |
 
 The CI run of commit 2720afe took 85.5 minutes of wall time and 649 CPU minutes, against an aim of 30 minutes.
 
