@@ -29,10 +29,12 @@ the schematic or from an extracted layout: the comparator and the sampler are dr
 is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for signoff/decisionpipe.toml,
 and SIGNOFF FAIL for signoff/sampler.toml, whose SNDR row is met on the schematic but fails while six of its cells
 are not drawn; that row was back in signoff/pending after the run, with the misses of the other configuration.
-amp_linearity is met by stage one in its fixture; in the whole converter at ss_cold the schematic stage one misses
-the 5 mV limit (6.2 mV over ±0.31 V on the cells of commit e9e76a8, fitted with one slope, one step and one offset
-from the residue bench's last converter round at that corner, outside CI; on the present cells the first converter
-round at ss_cold gave 4.64 mV, and the final codes have not been measured in this way).
+amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one missed
+the 5 mV limit on the cells of commit e9e76a8 (6.2 mV over ±0.31 V, from a residue run's last converter round), and
+gives 4.73 mV on the present cells (the last converter round of the ramp bench's search at ss_cold in the CI run of
+commit 9871669); both are fitted outside CI with one slope, one step and one offset, as the linearity bench fits.
+In that round the five stages lie within 0.35 % of gain 2, with errors of 1.2 to 2.1 mV at their outputs with the
+sign of the decision before.
 
 These tables come before commits e978f2a and 9871669: the residue bench now fits each stage free of the decision of
 the stage before, and the residue DACs have faster halves and 19 pF of reference decoupling each. The clean-clone
