@@ -290,10 +290,10 @@ def converter_levels(count=CONVERTER_SAMPLES, span=CONVERTER_SPAN):
 def conversion_fit(record, common_term, previous=None):
     """One stage's transfer in conversion, V(k+1) = G V + b V (cm - mean cm) + c V^3 - s D + e p + O, with the
     common-mode term where `common_term` is set, without the step where the stage took one decision on every sample,
-    and with the term in p = 2 d - 1 of the stage before (`previous`) where the other columns do not hold it. That stage's DAC is
-    still settling when this stage's phase rises at a slow corner, so its input carries an error with the sign of that
-    decision, and on 32 levels such an error left out of the fit is partly taken as gain. Gives G, O, c, D
-    (None without the step), b / G, e (0 without the term) and the rms of what the fit leaves."""
+    and with the term in p = 2 d - 1 of the stage before (`previous`) where the other columns do not hold it. What is
+    left of that stage's DAC step and of its references' recovery when this stage integrates gives an input error
+    with the sign of that decision, and on 32 levels such an error left out of the fit is partly taken as gain. Gives
+    G, O, c, D (None without the step), b / G, e (0 without the term) and the rms of what the fit leaves."""
     held, sign = record.held, 2 * record.decided - 1
     columns = [held, np.ones(len(held)), held ** 3]
     stepped = len(set(sign)) > 1

@@ -146,7 +146,7 @@ def test_stage_checks_recover_each_stage_in_its_place():
 
 
 def test_stage_checks_keep_the_decision_before_out_of_the_gain():
-    # A DAC still settling when the next phase rises leaves an error with the sign of its decision; over the whole
+    # A DAC step not settled when the next stage integrates leaves an error with the sign of its decision; over the whole
     # span it is fitted apart, and the gain and what the fit leaves come out clean.
     gains = [2.0, 2.01, 1.99, 2.0, 2.02]
     inputs, commons, decided = pipeline_record(gains, characterise.converter_levels(32, 0.31), 0.31, settling=-0.012)
