@@ -146,10 +146,11 @@ def test_stage_checks_recover_each_stage_in_its_place():
 
 
 def test_stage_checks_keep_the_decision_before_out_of_the_gain():
-    # A DAC step not settled when the next stage integrates leaves an error with the sign of its decision; over the whole
-    # span it is fitted apart, and the gain and what the fit leaves come out clean.
+    # A DAC step not settled when the next stage integrates leaves an error with the sign of its decision; over the
+    # whole span it is fitted apart, and the gain and what the fit leaves come out clean.
     gains = [2.0, 2.01, 1.99, 2.0, 2.02]
-    inputs, commons, decided = pipeline_record(gains, characterise.converter_levels(32, 0.31), 0.31, settling=-0.012)
+    levels = characterise.converter_levels(32, 0.31)
+    inputs, commons, decided = pipeline_record(gains, levels, 0.31, settling=-0.012)
     found = characterise.stage_checks(inputs, commons, decided)
     assert [item.gain for item in found] == pytest.approx(gains, rel=1e-9)
     assert [item.settling for item in found] == pytest.approx([0.0] + [-0.012] * 4, abs=1e-12)
