@@ -18,23 +18,27 @@ SPREAD = 0.06
 # Expected stage input common mode below VDD, from the amplifiers' common-mode drop.
 DROP = 0.32
 CHECK_LEVELS = [0.27, -0.21, 0.09, -0.29, 0.17, -0.05, 0.31, -0.13]
-CHECKS = 3
+# The probes and checks only start the converter rounds, which settle the codes. At trtol 3 a probe's gains lay within
+# 0.35 % of those at trtol 1, for 74 to 79 % of its CPU time (stages two and five at tt).
+FIXTURE_TRTOL = 3
 # Every stage aims at gain 2, and the residue DACs are made equal, so that one DAC step weighs the same in every
 # stage.
 TARGET = 2.0
 # About two steps of the offset trim
 OFFSET_BOUND = 1e-3
-# A check this close to the target in gain, with its offset within OFFSET_BOUND, ends the stage's search.
+# A check this close to the target in gain, with its offset within OFFSET_BOUND, keeps its codes.
 GAIN_SETTLED = 2.5e-3
 SECANT_SPREAD = 2.0
 
 # The gains are settled in the whole converter, because a fixture holds its stage's input common mode and loads
 # CS(k) from a bench switch, and read stages up to 1.3 % from their gain in conversion. Held levels spread over
-# +-CONVERTER_SPAN in golden-ratio order give every stage inputs over its whole range.
-CONVERTER_SAMPLES = 32
-CONVERTER_SEGMENT = 8
+# +-CONVERTER_SPAN in golden-ratio order give every stage inputs over its whole range. Sixteen levels leave ten
+# degrees of freedom to the conversion fit's six terms; they run as one segment, which repeats the warm-up and the
+# latency once: 88 ns of simulation a round, against 208 ns for 32 levels in four segments of eight.
+CONVERTER_SAMPLES = 16
+CONVERTER_SEGMENT = 16
 CONVERTER_SPAN = 0.31
-CONVERTER_ROUNDS = 4
+CONVERTER_ROUNDS = 3
 # A stage this close to gain 2 keeps its codes in the next round while the stages before it keep theirs, because at
 # ss_cold a correction moves the common mode, and with it the gain, of every stage after it.
 CONVERTER_KEEP = 5e-3
@@ -44,8 +48,10 @@ CONVERTER_KEEP = 5e-3
 SECANT_SHORTEST = 0.01
 POWER_BOUNDS = (0.5, 2.5)
 # At trtol 20, where the ramp and the sine run, the stage gains moved by up to 1.2 % against trtol 1; at trtol 3 by
-# 0.1 % at most, for three quarters of the cost.
-CONVERTER_RUN = ".option reltol=1e-3 trtol=3"
+# 0.1 % at most, for three quarters of the cost. Against trtol 3, trtol 7 moved each stage's transfer on eight held
+# levels at tt by at most 0.18 % in gain and 0.8 mV, at 79 % of the CPU time; trtol 12 by up to 0.84 % and trtol 20
+# by up to 0.82 %.
+CONVERTER_RUN = ".option reltol=1e-3 trtol=7"
 # Lowest input common mode at which a comparator still resolves at every corner
 COMPARATOR_LOWEST = 0.5
 
@@ -92,7 +98,7 @@ def probe(context, k, commons):
     size = len(SEGMENTS[0])
     per_sample = [commons[0]] * size + [commons[1]] * 2 * size
     record = stage.run(context, f"stage{k}_probe", k, levels, per_sample, tg=TG_PROBE, ta=TA_PROBE[0],
-                       ta_late=TA_PROBE[1], switch=2 * size)
+                       ta_late=TA_PROBE[1], switch=2 * size, trtol=FIXTURE_TRTOL)
     groups = [n // size for n in range(len(levels))]
     gain, offset, cubic, step = fit(record, groups)
     low, high = (np.array(groups) == 0), (np.array(groups) == 1)
@@ -179,26 +185,26 @@ def offset_slope(found, code, trim, seen, seen_code, seen_trim, times):
 
 
 def trim_stage(context, k, item, common, span, times):
-    """Stage k checked at the common mode that the trimmed stage before it gives, and corrected until its codes
-    settle, a check lands within GAIN_SETTLED and OFFSET_BOUND, or CHECKS runs are spent. Of the checks whose offset
-    lies within OFFSET_BOUND, the one with the gain nearest the target is kept."""
+    """Stage k checked once in its fixture, at the common mode that the stage before it passes on, and its codes
+    corrected once from that check unless it landed within GAIN_SETTLED and OFFSET_BOUND. In the CI run of commit
+    9871669 the second check, at the corrected codes, lay within 0.25 % of the target at tt and ff_hot and within
+    1.9 % at ss_cold, while the first converter round read the stages 1.2 to 4 % from their fixture gains; so the
+    converter rounds settle the codes, and the corrected codes are not checked in the fixture again. Gives the codes
+    and the check, whose output common mode is moved to the corrected gain code with the amplifier's drop below VDD
+    taken as proportional to the integration time."""
     code, trim = first_codes(item, common, span, times)
-    history = []
-    for attempt in range(CHECKS):
-        found = check_one(context, k, code, trim, common, span, f"check{attempt + 1}")
-        history.append((code, trim, found))
-        if abs(found.gain / TARGET - 1) <= GAIN_SETTLED and abs(found.offset) <= OFFSET_BOUND:
-            break
-        code, trim = next_codes(item, history, times)
-        if any((code, trim) == (old, old_trim) for old, old_trim, _ in history):
-            break
-    return min(history, key=lambda entry: (abs(entry[2].offset) > OFFSET_BOUND, abs(entry[2].gain / TARGET - 1)))
+    found = check_one(context, k, code, trim, common, span, "check1")
+    if abs(found.gain / TARGET - 1) <= GAIN_SETTLED and abs(found.offset) <= OFFSET_BOUND:
+        return code, trim, found
+    new, new_trim = next_codes(item, [(code, trim, found)], times)
+    moved = context.vdd - (context.vdd - found.output_common) * times[new] / times[code]
+    return new, new_trim, dataclasses.replace(found, output_common=moved)
 
 
 def characterise(context, workers=bench.WORKERS):
-    """Every stage probed side by side and Tamp swept; then stage by stage from stage one up, each checked and
-    corrected at the common mode that the trimmed stage before it gives; then the comparators trimmed at the
-    common modes of the chain."""
+    """Every stage probed side by side and Tamp swept; then stage by stage from stage one up, each checked once and
+    corrected at the common mode that the trimmed stage before it gives; then the comparators trimmed at the common
+    modes of the chain, and the codes settled in the whole converter."""
     jobs = [lambda: tamp_sweep(context)]
     jobs += [lambda k=k, commons=commons: probe(context, k, commons)
              for k, commons in enumerate(expected_commons(context), 1)]
@@ -269,7 +275,7 @@ class Check:
 def check_one(context, k, code, trim, common, span, name):
     """Stage k in its fixture at its trimmed codes, on levels spread over its input range +-span."""
     levels = [level * span / FULL_SCALE for level in CHECK_LEVELS]
-    record = stage.run(context, f"stage{k}_{name}", k, levels, common, tg=code, ta=trim)
+    record = stage.run(context, f"stage{k}_{name}", k, levels, common, tg=code, ta=trim, trtol=FIXTURE_TRTOL)
     gain, offset, cubic, step = fit(record, [0] * len(levels))
     return Check(best_line_gain(gain[0], cubic, span), float(offset[0]), float(step),
                  float(np.mean(record.output_common)))

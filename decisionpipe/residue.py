@@ -28,6 +28,7 @@ def main():
         print(f"input_common_{k}_v = {item.input_common:.4f}")
         print(f"gain_code_{k} = {plan.trims.gain[k - 1]}")
         print(f"offset_code_{k} = {plan.trims.offset[k - 1]}")
+    # Each stage's one fixture check, at the codes from its probe, before the correction that the rounds start from
     for k, item in enumerate(plan.fixture_checks, 1):
         print(f"fixture_gain_error_{k}_pct = {abs(item.gain / 2 - 1) * 100:.4f}")
     print(f"converter_rounds = {plan.rounds}")

@@ -1,3 +1,4 @@
+import re
 from dataclasses import dataclass
 
 import numpy as np
@@ -35,10 +36,20 @@ class Record:
     output_common: np.ndarray
 
 
+def loosen(text, trtol):
+    """A fixture deck with its transient tolerance, and the staircase source's, raised from 1 to `trtol`."""
+    text, options = re.subn(r"(?m)^(\.option reltol=\S+)$", rf"\1 trtol={trtol}", text)
+    text, sources = re.subn(r"(?m)^set xtrtol=1$", f"set xtrtol={trtol}", text)
+    if (options, sources) != (1, 1):
+        raise BenchError(f"the fixture deck holds {options} .option lines and {sources} xtrtol lines, not one each")
+    return text
+
+
 def run(context, name, stage, levels, common, tg=128, ta=32, ta_late=None, switch=None, calibration=None,
-        bench="stage.sp", extra=0):
+        bench="stage.sp", extra=0, trtol=None):
     """Stage `stage` (1 to 5) in its fixture on a staircase of differential levels around `common` (one value, or
-    one a level). The offset trim moves from `ta` to `ta_late` before sample `switch`."""
+    one a level). The offset trim moves from `ta` to `ta_late` before sample `switch`. With `trtol` the run takes
+    that transient tolerance in place of the deck's 1."""
     folder = context.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     commons = [common] * len(levels) if np.ndim(common) == 0 else list(common)
@@ -51,6 +62,7 @@ def run(context, name, stage, levels, common, tg=128, ta=32, ta_late=None, switc
               "tstop": f"{sample_time(len(levels)) + 0.2e-9:.4e}"}
     values |= calibration or {}
     text = deck.assemble(context, bench, values, (f"fixture{stage}",))
+    text = text if trtol is None else loosen(text, trtol)
     ngspice.run(text, folder, name)
     time, data = ngspice.table(folder / "stage.txt", VECTORS + extra)
     samples = len(levels)
