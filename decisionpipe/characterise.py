@@ -298,8 +298,9 @@ def conversion_fit(record, common_term, previous=None):
     common-mode term where `common_term` is set, without the step where the stage took one decision on every sample,
     and with the term in p = 2 d - 1 of the stage before (`previous`) where the other columns do not hold it. What is
     left of that stage's DAC step and of its references' recovery when this stage integrates gives an input error
-    with the sign of that decision, and on 32 levels such an error left out of the fit is partly taken as gain. Gives
-    G, O, c, D (None without the step), b / G, e (0 without the term) and the rms of what the fit leaves."""
+    with the sign of that decision, and on a few dozen levels such an error left out of the fit is partly taken as
+    gain. Gives G, O, c, D (None without the step), b / G, e (0 without the term) and the rms of what the fit
+    leaves."""
     held, sign = record.held, 2 * record.decided - 1
     columns = [held, np.ones(len(held)), held ** 3]
     stepped = len(set(sign)) > 1

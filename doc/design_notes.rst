@@ -918,3 +918,45 @@ Decision of the stage before taken as gain at ss_cold
   rms left by the fit (the characterisation of ``DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml ramp
   --corner ss_cold`` on these cells), and stage one's deviation in its fixture 4.26 mV at ss_cold, against 4.62 mV
   (``DECISIONPIPE_WORKERS=2 signoff sim signoff/decisionpipe.toml linearity --corner ss_cold``).
+
+CI past its two hours
+---------------------
+
+- **Failed:** the clean-clone CI run of commit 9871669 did not finish within the 7,200 s that CI is given. When it
+  was stopped its command benches had taken 971 CPU minutes (``python3 -m decisionpipe.cost`` on its run folder),
+  and the ramps at tt and ss_cold, the sine and the residue runs at tt and ss_cold were still running; the whole
+  CI run of commit 2720afe had taken 649 CPU minutes.
+- **Cause:** the trim search. Every bench run that needs trims (the ramp and the residue bench at three corners,
+  the sine in two configurations) runs it in full, and in the tt ramp 107 of its 142 CPU minutes went to four
+  converter rounds of four 8-level segments at trtol 3, about 6.5 CPU minutes a segment. The same decks also cost
+  more on this machine (8 cores of a 2.0 GHz Xeon): the linearity bench, whose code had not changed, took 21.7 to 24.8
+  CPU minutes a corner against 11.4 to 12.3 in the CI run of commit 2720afe. The present DACs add to it: the first converter segment
+  of the tt ramp took 373 CPU s on an idle machine, 365 s without the 19 pF reference decoupling and 315 s with
+  the DACs of commit e9e76a8 (scratch copies of that run's deck). Looser tolerances were tried on the same segment
+  and not taken: vntol 1e-5, abstol 1e-10 and chgtol 1e-13 halved its cost but moved the stage gains by up to
+  0.65 %, about as much as trtol 20 does.
+- **Fix:** each converter round runs 16 held levels in one segment, 88 ns of simulation against 208 ns, at trtol 7,
+  which on that segment moved each stage's transfer by at most 0.18 % in gain against trtol 3 for 79 % of its
+  cost; at most three rounds run, and the round whose worst stage lies nearest gain 2 is kept. Each stage is
+  checked once in its fixture and corrected once from that check, and the probes and checks run at trtol 3 in
+  place of 1 (gains within 0.35 %, for 74 to 79 % of the CPU time). The order of the benches in
+  signoff/decisionpipe.toml does not set the order in which signoff starts their runs: with the residue bench
+  moved before the linearity bench, the CI run of commit 590c30a again started the three ramps, the sine, the
+  three linearity runs and the first comparator seed first. The residue bench then took 33.0,
+  28.1 and 28.5 CPU minutes at tt, ss_cold and ff_hot, against 117.6, 104.5 and 96.6, and read residue_gain at
+  0.658, 0.489 and 0.499 % (``DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml residue --corner C``
+  at commit 590c30a). At tt stage one still swings about gain 2 from round to round (+1.00, +0.66, -0.72 %), so
+  the second round is kept there.
+  In the clean-clone CI run of commit 590c30a the whole ``.ci/run`` took 93.4 minutes of wall time and 690 CPU
+  minutes under ``/usr/bin/time``, and the search 35.7 to 41.8 CPU minutes a run on the loaded machine.
+
+Power over 3 mW at tt
+---------------------
+
+- **Failed:** the sine bench read 3.0022 mW at tt against power_tt's 3 mW (CI run of commit 590c30a): 2.741 mW
+  from VDD and 0.262 mW from the references. The CI run of commit 2720afe read 2.7032 mW.
+- **Cause:** not measured apart yet. Between the two runs the DAC halves were made faster (16 um drivers, which
+  switch between the references, and a wider enable latch and NAND gates on VDD, commit e978f2a), each DAC gained
+  19 pF of reference decoupling (commit 9871669; its gate leakage is 77 nA at 0.8 V, a scratch operating point),
+  and the shorter search of commit 590c30a gives other gain codes, and with them other integration times.
+- **Fix:** none yet; power_tt stands in signoff/pending with this figure.

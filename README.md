@@ -23,25 +23,20 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 
 ## Results
 
-The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 2720afe (85.5 minutes of wall time,
-649 CPU minutes under `/usr/bin/time`), one for each configuration. Each status says whether the figure comes from
+The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 590c30a (93.4 minutes of wall time,
+690 CPU minutes under `/usr/bin/time`), one for each configuration. Each status says whether the figure comes from
 the schematic or from an extracted layout: the comparator and the sampler are drawn and extracted, every other cell
-is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for signoff/decisionpipe.toml,
-and SIGNOFF FAIL for signoff/sampler.toml, whose SNDR row is met on the schematic but fails while six of its cells
-are not drawn; that row was back in signoff/pending after the run, with the misses of the other configuration.
+is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for signoff/sampler.toml, whose
+SNDR row is met on the schematic but stays open while six of its cells are not drawn, and SIGNOFF FAIL for
+signoff/decisionpipe.toml, whose power row read 3.0022 mW against 3 mW; that row stands in signoff/pending since
+that run (see the design notes, "Power over 3 mW at tt"). Commits after 590c30a change only the documents and
+signoff/pending.
 amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one missed
 the 5 mV limit on the cells of commit e9e76a8 (6.2 mV over ±0.31 V, from a residue run's last converter round), and
-gives 4.73 mV on the present cells (the last converter round of the ramp bench's search at ss_cold in the CI run of
-commit 9871669); both are fitted outside CI with one slope, one step and one offset, as the linearity bench fits.
-In that round the five stages lie within 0.35 % of gain 2, with errors of 1.2 to 2.1 mV at their outputs with the
-sign of the decision before.
-
-These tables come before commits e978f2a and 9871669: the residue bench now fits each stage free of the decision of
-the stage before, and the residue DACs have faster halves and 19 pF of reference decoupling each. The clean-clone
-CI run of commit 9871669 had not finished when these lines were written. Of its rows that had, comparator.toml
-ended SIGNOFF PASS, amp_linearity read 0.78, 4.26 and 1.36 mV at tt, ss_cold and ff_hot, the shortest precharge
-window 0.376 ns at ss_cold, and align_logic 0 codes. Its residue, ramp and sine rows, and the other two verdicts,
-were not yet known.
+gave 4.73 mV on the present cells (the last converter round of the ramp bench's search at ss_cold in the CI run of
+commit 9871669, 32 levels); both are fitted outside CI with one slope, one step and one offset, as the linearity
+bench fits. In that round the five stages lay within 0.35 % of gain 2, with errors of 1.2 to 2.1 mV at their
+outputs with the sign of the decision before.
 
 signoff/decisionpipe.toml:
 
@@ -49,14 +44,14 @@ signoff/decisionpipe.toml:
 |---|---|---|---|---|---|---|---|
 | Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 5 | codes | ss_cold | 0 | 5 | missed on the schematic |
 | Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.524 | dB | tt | 33.524 | 33.524 | met on the schematic |
-| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.7032 | mW | tt | 2.7032 | 2.7032 | met on the schematic |
-| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 4.6193 | mV | ss_cold | 1.1002 | 4.6193 | met on the schematic |
-| Reported: the same bench with the auxiliary pair off | no limit | 8.6195 | mV | tt | 7.0364 | 12.786 | measured on the schematic (stretch) |
+| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.616 | dB | tt | 33.616 | 33.616 | met on the schematic |
+| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 3.0022 | mW | tt | 3.0022 | 3.0022 | missed on the schematic |
+| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 4.2319 | mV | ss_cold | 0.7816 | 4.2319 | met on the schematic |
+| Reported: the same bench with the auxiliary pair off | no limit | 8.5942 | mV | tt | 6.9871 | 12.615 | measured on the schematic (stretch) |
 | Comparator offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.4258 | mV | tt sample 4 | 0.019531 | 1.4258 | met |
 | Reported: comparator offset magnitude before trim, fixed mismatch seeds | no limit | 1.4648 | mV | tt sample 1 | 0.41016 | 22.09 | measured (stretch) |
 | Offset trim bank: the smaller of its two reaches | at least 30 | 39.141 | mV | ss_cold sample 4 | 39.141 | 71.523 | met |
-| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 0.855 | % | ss_cold | 0.4223 | 0.855 | met on the schematic |
+| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 0.658 | % | tt | 0.489 | 0.658 | met on the schematic |
 | Largest step of any amplifier's gain trim | at most 0.5 | 0.3079 | % | ff_hot | 0.2582 | 0.3079 | met on the schematic |
 | Model with block figures of that corner and seed, input near fs/2, after calibration: SNDR | at least 32 |  | dB |  |  |  | not measured |
 | Stretch: model SNDR | at least 34 |  | dB |  |  |  | not measured (stretch) |
@@ -68,12 +63,12 @@ signoff/decisionpipe.toml:
 | Calibration engine, worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Calibration engine, worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | align on kit flip-flops and align as logic, each against the code of the decisions fed to it, 24 random samples | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Whole converter at the trims applied, CS(1) precharged by its own tamp on clkgen's edges: \|residue gain of stage 1 / 2 - 1\| | at most 1 | 0.4223 | % | ff_hot | 0.0282 | 0.4223 | met on the schematic |
-| Whole converter at the trims applied, CS(2) precharged by its own tamp on clkgen's edges: \|residue gain of stage 2 / 2 - 1\| | at most 1 | 0.1448 | % | ss_cold | 0.0622 | 0.1448 | met on the schematic |
-| Whole converter at the trims applied, CS(3) precharged by its own tamp on clkgen's edges: \|residue gain of stage 3 / 2 - 1\| | at most 1 | 0.6561 | % | ss_cold | 0.0732 | 0.6561 | met on the schematic |
-| Whole converter at the trims applied, CS(4) precharged by its own tamp on clkgen's edges: \|residue gain of stage 4 / 2 - 1\| | at most 1 | 0.5517 | % | ss_cold | 0.1209 | 0.5517 | met on the schematic |
-| Whole converter at the trims applied, CS(5) precharged by its own tamp on clkgen's edges: \|residue gain of stage 5 / 2 - 1\| | at most 1 | 0.855 | % | ss_cold | 0.0194 | 0.855 | met on the schematic |
-| clkgen and two tamps with their loads: shortest precharge window of CS(k) over every gain code | at least 0.35 | 0.37613 | ns | ss_cold | 0.37613 | 0.74385 | met on the schematic |
+| Whole converter at the trims applied, CS(1) precharged by its own tamp on clkgen's edges: \|residue gain of stage 1 / 2 - 1\| | at most 1 | 0.658 | % | tt | 0.2646 | 0.658 | met on the schematic |
+| Whole converter at the trims applied, CS(2) precharged by its own tamp on clkgen's edges: \|residue gain of stage 2 / 2 - 1\| | at most 1 | 0.4898 | % | tt | 0.2905 | 0.4898 | met on the schematic |
+| Whole converter at the trims applied, CS(3) precharged by its own tamp on clkgen's edges: \|residue gain of stage 3 / 2 - 1\| | at most 1 | 0.2756 | % | ss_cold | 0.1195 | 0.2756 | met on the schematic |
+| Whole converter at the trims applied, CS(4) precharged by its own tamp on clkgen's edges: \|residue gain of stage 4 / 2 - 1\| | at most 1 | 0.2838 | % | tt | 0.2139 | 0.2838 | met on the schematic |
+| Whole converter at the trims applied, CS(5) precharged by its own tamp on clkgen's edges: \|residue gain of stage 5 / 2 - 1\| | at most 1 | 0.489 | % | ss_cold | 0.0374 | 0.489 | met on the schematic |
+| clkgen and two tamps with their loads: shortest precharge window of CS(k) over every gain code | at least 0.35 | 0.37612 | ns | ss_cold | 0.37612 | 0.74363 | met on the schematic |
 | Reported: the comparator output latch's deadband, inputs near the threshold after a decision the other way, at every corner | no limit | 0.23438 | mV | tt | 0.078125 | 0.78125 | measured on the schematic (stretch) |
 
 signoff/comparator.toml:
@@ -86,7 +81,7 @@ signoff/sampler.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.391 | dB | tt | 33.391 | 33.391 | met on the schematic |
+| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.358 | dB | tt | 33.358 | 33.358 | met on the schematic |
 
 ## Use
 
@@ -122,37 +117,42 @@ and 1e-4.
 Every command bench characterises what it needs in the same run. Each stage runs in its own fixture
 (netlists/fixtureK.spice under benches/stage.sp) with bench clocks of real edges, its previous residue DAC as
 input capacitor and the next stage as load. Every stage is probed at two input common modes side by side. Then,
-from stage one up, each stage is checked at the common mode that the trimmed stage before it gives and corrected,
-at most three checks a stage, towards gain 2, and each comparator is trimmed at the common mode of the chain.
-The gains are then settled in the whole converter on 32 held levels, in four 8-sample segments side by side at
-trtol 3. Each round takes every stage's gain at its mean input common mode, with a term in the decision of the
-stage before fitted apart, and corrects its code, taking the gain
-as the power of Tamp that the round before shows, and moves its offset code by the offset's slope between the
-two rounds, for at most four rounds, and the comparators are trimmed again at the converter's common modes. The run writes its block figures to parameters.txt in its folder. The calibration engine and the real-number model
-will replace this search.
+from stage one up, each stage is checked once at the common mode that the stage before it passes on and corrected
+once towards gain 2, and each comparator is trimmed at the common mode of the chain; the probes and checks run at
+trtol 3. The gains are then settled in the whole converter on 16 held levels in one segment at trtol 7. Each round
+takes every stage's gain at its mean input common mode, with a term in the decision of the stage before fitted
+apart, and corrects its code, taking the gain as the power of Tamp that the round before shows, and moves its
+offset code by the offset's slope between the two rounds. At most three rounds run, the one whose worst stage lies
+nearest gain 2 is kept, and the comparators are trimmed again at the converter's common modes. The run writes its
+block figures to parameters.txt in its folder. The calibration engine and the real-number model will replace this
+search.
 
 ## Simulation cost
 
 CPU time of single bench runs. Command benches are counted from the CPU seconds that every ngspice run leaves beside
 its log (`python3 -m decisionpipe.cost FOLDER`, which splits off the characterisation), in the clean-clone CI run
-of commit 2720afe on 8 cores shared by all its runs. Deck benches are counted with `/usr/bin/time` around `signoff
-sim` on the cells of that commit, beside three to five other runs; the comparator was not run in this way at that
-commit, and its figure is from commit 7fe7cb3, whose comparator is the same.
+of commit 590c30a on 8 cores (a 2.0 GHz Xeon) shared by all its runs. Deck benches are counted with `/usr/bin/time`
+around `signoff sim`: timing and steps on the cells of commit 9871669 beside that commit's CI run, the comparator and
+deadband on earlier commits with the same cells, on machines that may have been faster.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| ramp, each corner (four 64-sample segments, align as logic) | 41.8 to 65.3 | 25.1 to 30.3 |
-| sine, tt (two 64-sample segments, align on kit flip-flops) | 65.3 | 19.7 |
-| sine, tt, signoff/sampler.toml (align as logic) | 65.2 | 14.7 |
-| residue, each corner (the search's own checks and converter rounds) | 41.6 to 64.1 | 0 |
-| linearity, each corner | 3.5 to 3.8 | 7.9 to 8.5 |
-| align, each corner (ff_hot_low, a crossed corner) | | 1.5 |
+| ramp, each corner (four 64-sample segments, align as logic) | 36.0 to 41.8 | 48.7 to 60.1 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 41.9 | 40.9 |
+| sine, tt, signoff/sampler.toml (align as logic) | 42.0 | 30.2 |
+| residue, each corner (the search alone) | 35.7 to 41.6 | 0 |
+| linearity, each corner | 5.9 to 6.8 | 13.9 to 15.5 |
+| align, each corner | | 3.6 to 3.8 |
 | comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
 | deadband, each corner (clocked by clkgen; commits 4fbd635 and 55f15b5, whose comparator and clkgen are the same) | | 1.0 to 1.2 |
 | timing, each corner (commit 9871669, beside its CI run on a machine loaded about three times over) | | 1.16 |
 | steps, each corner (commit 9871669, beside its CI run on a machine loaded about three times over) | | 1.8 to 2.0 |
 
-The CI run of commit 2720afe took 85.5 minutes of wall time and 649 CPU minutes, against an aim of 30 minutes.
+On an idle machine the residue bench took 33.0, 28.1 and 28.5 CPU minutes at tt, ss_cold and ff_hot
+(`DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml residue --corner C` at commit 590c30a). The CI run of
+commit 590c30a took 93.4 minutes of wall time and 690 CPU minutes, within the 120 minutes that CI is given and
+against an aim of 30 minutes; that of commit 9871669, with four converter rounds of 32 levels at trtol 3 in every
+search, did not finish within the 120 minutes.
 
 ## Layout of the project
 
