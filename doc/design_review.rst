@@ -204,9 +204,9 @@ circuit as it stands.
      - ``make tolerance`` compares one 32-sample ramp segment through mid-scale at reltol 1e-3 and 1e-4 at every
        corner. At ss_cold the tight run found no operating point, so no comparison has been made. Stage fixtures
        moved by 0.3 mV at most between the two at tt, at trtol 1. The configuration's xtrtol of 20 had loosened
-       the fixtures' trtol too, which moved their residues by up to 10 mV; the linearity bench's fixtures now keep
-       trtol at 1, the search's probes and checks run at trtol 3 (probe gains within 0.35 % of trtol 1), and only
-       the decks set xtrtol. Still open for the whole converter.
+       the fixtures' trtol too, which moved their residues by up to 10 mV; the linearity bench's staircases now keep
+       trtol at 1, the probes (those that set its gain codes too) and the search's checks run at trtol 3 (probe
+       gains within 0.35 % of trtol 1), and only the decks set xtrtol. Still open for the whole converter.
      - ``make tolerance``
      - no
    * - V9
