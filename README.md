@@ -30,7 +30,8 @@ is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF O
 SNDR row is met on the schematic but stays open while six of its cells are not drawn, and SIGNOFF FAIL for
 signoff/decisionpipe.toml, whose power row read 3.0022 mW against 3 mW; that row stands in signoff/pending since
 that run (see the design notes, "Power over 3 mW at tt"). Commits after 590c30a change only the documents and
-signoff/pending.
+signoff/pending; the clean-clone CI run of commit 2eebae0 gave the same figures, ended SIGNOFF OPEN for
+signoff/decisionpipe.toml, and took 104.1 minutes of wall time and 749 CPU minutes of user time.
 amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one missed
 the 5 mV limit on the cells of commit e9e76a8 (6.2 mV over ±0.31 V, from a residue run's last converter round), and
 gave 4.73 mV on the present cells (the last converter round of the ramp bench's search at ss_cold in the CI run of
