@@ -132,18 +132,18 @@ search.
 
 CPU time of single bench runs. Command benches are counted from the CPU seconds that every ngspice run leaves beside
 its log (`python3 -m decisionpipe.cost FOLDER`, which splits off the characterisation), in the clean-clone CI run
-of commit 590c30a on 8 cores (a 2.0 GHz Xeon) shared by all its runs. Deck benches are counted with `/usr/bin/time`
+of commit 2eebae0 on 8 cores (a 2.0 GHz Xeon) shared by all its runs. Deck benches are counted with `/usr/bin/time`
 around `signoff sim`: timing and steps on the cells of commit 9871669 beside that commit's CI run, the comparator and
 deadband on earlier commits with the same cells, on machines that may have been faster.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| ramp, each corner (four 64-sample segments, align as logic) | 36.0 to 41.8 | 48.7 to 60.1 |
-| sine, tt (two 64-sample segments, align on kit flip-flops) | 41.9 | 40.9 |
-| sine, tt, signoff/sampler.toml (align as logic) | 42.0 | 30.2 |
-| residue, each corner (the search alone) | 35.7 to 41.6 | 0 |
-| linearity, each corner | 5.9 to 6.8 | 13.9 to 15.5 |
-| align, each corner | | 3.6 to 3.8 |
+| ramp, each corner (four 64-sample segments, align as logic) | 38.2 to 44.9 | 53.8 to 66.1 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 44.7 | 43.8 |
+| sine, tt, signoff/sampler.toml (align as logic) | 45.2 | 31.6 |
+| residue, each corner (the search alone) | 40.0 to 46.5 | 0 |
+| linearity, each corner | 6.0 to 6.8 | 16.6 to 18.1 |
+| align, each corner | | 4.2 to 4.3 |
 | comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
 | deadband, each corner (clocked by clkgen; commits 4fbd635 and 55f15b5, whose comparator and clkgen are the same) | | 1.0 to 1.2 |
 | timing, each corner (commit 9871669, beside its CI run on a machine loaded about three times over) | | 1.16 |
@@ -152,7 +152,8 @@ deadband on earlier commits with the same cells, on machines that may have been 
 On an idle machine the residue bench took 33.0, 28.1 and 28.5 CPU minutes at tt, ss_cold and ff_hot
 (`DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml residue --corner C` at commit 590c30a). The CI run of
 commit 590c30a took 93.4 minutes of wall time and 690 CPU minutes, within the 120 minutes that CI is given and
-against an aim of 30 minutes; that of commit 9871669, with four converter rounds of 32 levels at trtol 3 in every
+against an aim of 30 minutes; that of commit 2eebae0, with the same benches, took 104.1 minutes and 749 CPU minutes
+of user time; that of commit 9871669, with four converter rounds of 32 levels at trtol 3 in every
 search, did not finish within the 120 minutes.
 
 ## Layout of the project
