@@ -960,3 +960,19 @@ Power over 3 mW at tt
   19 pF of reference decoupling (commit 9871669; its gate leakage is 77 nA at 0.8 V, a scratch operating point),
   and the shorter search of commit 590c30a gives other gain codes, and with them other integration times.
 - **Fix:** none yet; power_tt stands in signoff/pending with this figure.
+
+Stage one's deviation in conversion at ss_cold
+----------------------------------------------
+
+- **Failed:** the documents said that in the whole converter at ss_cold the schematic stage one gave 4.73 mV
+  against amp_linearity's 5 mV. That figure came from the last converter round of an earlier search (32 levels
+  over ±0.31 V, CI run of commit 9871669). At the codes that the present search gives at ss_cold (TG 156, 205,
+  135, 141, 138; TA 28, 31, 31, 31, 29; TC -2, -1, -2, -1, -2, -1), with stage one's residue fitted against its
+  held input with one slope, one step and one offset as the linearity bench fits it, the deviation is 5.9 mV over
+  ±0.32 V (84 held levels), 5.7 mV over ±0.31 V and 5.4 mV over ±0.30 V.
+- **Cause:** the search's converter rounds hold 16 levels, which reach only -0.29 to +0.27 V at stage one's
+  input. Fitted the same way, those rounds give 4.3 to 4.6 mV, in line with 4.8 mV over ±0.28 V on the 84 levels,
+  so the shorter span kept the figure under the limit.
+- **Fix:** the README and the design review state that stage one misses the limit in conversion at ss_cold over
+  ±0.32 V. The row binds for the extracted amplifier, which stays listed (layout_amp_lin); none of these figures
+  were run again here.

@@ -156,9 +156,8 @@ circuit as it stands.
        schematic (linearity bench on the cells of commit 4fbd635), and 4.72 mV at ss_cold with the larger DAC
        units of commit 55f15b5. The 3.5 mV aim misses at ss_cold, and the
        crossed corners ff_hot_low and ss_cold_bcs miss the limit (listed). amp_linearity is met by stage one in
-       its fixture; in the whole converter at ss_cold the schematic stage one missed the 5 mV limit on the cells of
-       commit e9e76a8 (6.2 mV) and gives 4.73 mV on the present cells (last converter round of the search, CI run
-       of commit 9871669, fitted outside CI).
+       its fixture; in the whole converter at ss_cold the schematic stage one misses the 5 mV limit over ±0.32 V
+       at the codes that the search gives there.
      - linearity bench at every corner
      - yes
    * - V4

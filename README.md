@@ -32,12 +32,8 @@ signoff/decisionpipe.toml, whose power row read 3.0022 mW against 3 mW; that row
 that run (see the design notes, "Power over 3 mW at tt"). Commits after 590c30a change only the documents and
 signoff/pending; the clean-clone CI run of commit 2eebae0 gave the same figures, ended SIGNOFF OPEN for
 signoff/decisionpipe.toml, and took 104.1 minutes of wall time and 749 CPU minutes of user time.
-amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one missed
-the 5 mV limit on the cells of commit e9e76a8 (6.2 mV over ±0.31 V, from a residue run's last converter round), and
-gave 4.73 mV on the present cells (the last converter round of the ramp bench's search at ss_cold in the CI run of
-commit 9871669, 32 levels); both are fitted outside CI with one slope, one step and one offset, as the linearity
-bench fits. In that round the five stages lay within 0.35 % of gain 2, with errors of 1.2 to 2.1 mV at their
-outputs with the sign of the decision before.
+amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one misses
+the 5 mV limit over ±0.32 V at the codes that the search gives there.
 
 signoff/decisionpipe.toml:
 
