@@ -14,14 +14,14 @@ XIR6 PRL PRA VDD VDD sg13_lv_pmos w=4u l=0.13u $ turns the return and equalizer 
 * ENABLE LATCH
 * A NOR latch set by EDGE and cleared by PRE. ENB falls one gate after EDGE and drives the common-mode units, EN
 * rises one gate later and drives the halves.
-XLA1 ENB EDGE VSS VSS sg13_lv_nmos w=2u l=0.13u $ ENB falls about 30 ps after EDGE into the wider latch and common-mode gates
+XLA1 ENB EDGE VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ ENB falls 55 ps after EDGE at ss_cold
 XLA2 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds ENB low once set
 XLA3 LA1 EDGE VDD VDD sg13_lv_pmos w=2u l=0.13u $ series stack, only in the clear
 XLA4 ENB EN LA1 VDD sg13_lv_pmos w=2u l=0.13u $ series stack, only in the clear
 XLB1 EN ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ holds EN low once cleared
-XLB2 EN PRE VSS VSS sg13_lv_nmos w=5u l=0.13u $ clears EN against the load of the NAND gates
-XLB3 LB1 PRE VDD VDD sg13_lv_pmos w=6u l=0.13u $ series stack, EN rises about 0.1 ns after ENB into the NAND gates at ss_cold
-XLB4 EN ENB LB1 VDD sg13_lv_pmos w=6u l=0.13u $ series stack, as XLB3
+XLB2 EN PRE VSS VSS sg13_lv_nmos w=4u l=0.13u $ clears EN 65 ps after PRE at ss_cold
+XLB3 LB1 PRE VDD VDD sg13_lv_pmos w=4u l=0.13u $ series stack, EN rises 0.17 ns after ENB at ss_cold
+XLB4 EN ENB LB1 VDD sg13_lv_pmos w=4u l=0.13u $ series stack, as XLB3
 
 * SELECTION
 * Settled before the edge, so that each half waits for one gate only. DEC enables the decision. HOLD, TEST and ZERO
@@ -69,38 +69,38 @@ XSC4 CMAN DEC SC1 VDD sg13_lv_pmos w=0.6u l=0.13u $ static NOR series stack
 * Each side has two halves of two units that rest at VREFN. A subtraction (DP high) raises both N halves, an addition
 * both P halves, and the test level one half, on P for POL low and on N for POL high. Gate: NAND of EN and the
 * selection, then an inverter between the references. An NMOS on PRE returns them before the latch has cleared.
-XGAP1 XAP EN AP1 VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, EN in series, pulls 19 um of driver gates down in about 50 ps at ss_cold
+XGAP1 XAP EN AP1 VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, EN in series, pulls 15.5 um of driver gates to mid-rail 0.15 ns after EN at ss_cold
 XGAP2 AP1 ADD VSS VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, either selection
 XGAP3 AP1 TP VSS VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, either selection
-XGAP4 XAP EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 19 um of driver gates
+XGAP4 XAP EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 15.5 um of driver gates
 XGAP5 AP2 ADD VDD VDD sg13_lv_pmos w=1u l=0.13u $ release, series stack
 XGAP6 XAP TP AP2 VDD sg13_lv_pmos w=1u l=0.13u $ release, series stack
-XGBP1 XBP EN BP1 VSS sg13_lv_nmos w=2u l=0.13u $ series stack, pulls 19 um of driver gates down in about 50 ps at ss_cold
+XGBP1 XBP EN BP1 VSS sg13_lv_nmos w=2u l=0.13u $ series stack, pulls 15.5 um of driver gates to mid-rail 0.15 ns after EN at ss_cold
 XGBP2 BP1 ADD VSS VSS sg13_lv_nmos w=2u l=0.13u $ series stack
-XGBP3 XBP EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 19 um of driver gates
+XGBP3 XBP EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 15.5 um of driver gates
 XGBP4 XBP ADD VDD VDD sg13_lv_pmos w=1u l=0.13u $ release
-XGAN1 XAN EN AN1 VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, EN in series, pulls 19 um of driver gates down in about 50 ps at ss_cold
+XGAN1 XAN EN AN1 VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, EN in series, pulls 15.5 um of driver gates to mid-rail 0.15 ns after EN at ss_cold
 XGAN2 AN1 SUB VSS VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, either selection
 XGAN3 AN1 TN VSS VSS sg13_lv_nmos w=2u l=0.13u $ OAI21, either selection
-XGAN4 XAN EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 19 um of driver gates
+XGAN4 XAN EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 15.5 um of driver gates
 XGAN5 AN2 SUB VDD VDD sg13_lv_pmos w=1u l=0.13u $ release, series stack
 XGAN6 XAN TN AN2 VDD sg13_lv_pmos w=1u l=0.13u $ release, series stack
-XGBN1 XBN EN BN1 VSS sg13_lv_nmos w=2u l=0.13u $ series stack, pulls 19 um of driver gates down in about 50 ps at ss_cold
+XGBN1 XBN EN BN1 VSS sg13_lv_nmos w=2u l=0.13u $ series stack, pulls 15.5 um of driver gates to mid-rail 0.15 ns after EN at ss_cold
 XGBN2 BN1 SUB VSS VSS sg13_lv_nmos w=2u l=0.13u $ series stack
-XGBN3 XBN EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 19 um of driver gates
+XGBN3 XBN EN VDD VDD sg13_lv_pmos w=4u l=0.13u $ release, sized for 15.5 um of driver gates
 XGBN4 XBN SUB VDD VDD sg13_lv_pmos w=1u l=0.13u $ release
-XDAP1 BAP XAP VREFN VSS sg13_lv_nmos w=3u l=0.13u $ holds the rest level against the top plates' kicks
-XDAP2 BAP XAP VREFP VDD sg13_lv_pmos w=16u l=0.13u $ only 0.8 V of drive, the step settles 0.55 ns after EDGE at ss_cold
-XRAP BAP PRE VREFN VSS sg13_lv_nmos w=6u l=0.13u $ return, overrides the driver PMOS until EN falls
-XDBP1 BBP XBP VREFN VSS sg13_lv_nmos w=3u l=0.13u $ holds the rest level against the top plates' kicks
-XDBP2 BBP XBP VREFP VDD sg13_lv_pmos w=16u l=0.13u $ only 0.8 V of drive, the step settles 0.55 ns after EDGE at ss_cold
-XRBP BBP PRE VREFN VSS sg13_lv_nmos w=6u l=0.13u $ return, overrides the driver PMOS until EN falls
-XDAN1 BAN XAN VREFN VSS sg13_lv_nmos w=3u l=0.13u $ holds the rest level against the top plates' kicks
-XDAN2 BAN XAN VREFP VDD sg13_lv_pmos w=16u l=0.13u $ only 0.8 V of drive, the step settles 0.55 ns after EDGE at ss_cold
-XRAN BAN PRE VREFN VSS sg13_lv_nmos w=6u l=0.13u $ return, overrides the driver PMOS until EN falls
-XDBN1 BBN XBN VREFN VSS sg13_lv_nmos w=3u l=0.13u $ holds the rest level against the top plates' kicks
-XDBN2 BBN XBN VREFP VDD sg13_lv_pmos w=16u l=0.13u $ only 0.8 V of drive, the step settles 0.55 ns after EDGE at ss_cold
-XRBN BBN PRE VREFN VSS sg13_lv_nmos w=6u l=0.13u $ return, overrides the driver PMOS until EN falls
+XDAP1 BAP XAP VREFN VSS sg13_lv_nmos w=2.5u l=0.13u $ holds the rest level against the top plates' kicks
+XDAP2 BAP XAP VREFP VDD sg13_lv_pmos w=13u l=0.13u $ only 0.8 V of drive, the step settles within 1 mV 0.70 ns after EDGE at ss_cold
+XRAP BAP PRE VREFN VSS sg13_lv_nmos w=5u l=0.13u $ return, overrides the driver PMOS until EN falls
+XDBP1 BBP XBP VREFN VSS sg13_lv_nmos w=2.5u l=0.13u $ holds the rest level against the top plates' kicks
+XDBP2 BBP XBP VREFP VDD sg13_lv_pmos w=13u l=0.13u $ only 0.8 V of drive, the step settles within 1 mV 0.70 ns after EDGE at ss_cold
+XRBP BBP PRE VREFN VSS sg13_lv_nmos w=5u l=0.13u $ return, overrides the driver PMOS until EN falls
+XDAN1 BAN XAN VREFN VSS sg13_lv_nmos w=2.5u l=0.13u $ holds the rest level against the top plates' kicks
+XDAN2 BAN XAN VREFP VDD sg13_lv_pmos w=13u l=0.13u $ only 0.8 V of drive, the step settles within 1 mV 0.70 ns after EDGE at ss_cold
+XRAN BAN PRE VREFN VSS sg13_lv_nmos w=5u l=0.13u $ return, overrides the driver PMOS until EN falls
+XDBN1 BBN XBN VREFN VSS sg13_lv_nmos w=2.5u l=0.13u $ holds the rest level against the top plates' kicks
+XDBN2 BBN XBN VREFP VDD sg13_lv_pmos w=13u l=0.13u $ only 0.8 V of drive, the step settles within 1 mV 0.70 ns after EDGE at ss_cold
+XRBN BBN PRE VREFN VSS sg13_lv_nmos w=5u l=0.13u $ return, overrides the driver PMOS until EN falls
 
 * COMMON-MODE UNITS
 * Two pairs of units, one unit on each side, that rest at VREFP and fall together, so that the halves' step keeps the
@@ -115,13 +115,13 @@ XGCB1 XCB ENB VSS VSS sg13_lv_nmos w=1u l=0.13u $ release
 XGCB2 XCB DECN VSS VSS sg13_lv_nmos w=1u l=0.13u $ release
 XGCB3 CB1 DECN VDD VDD sg13_lv_pmos w=3u l=0.13u $ series stack, raises 9 fF in 40 ps
 XGCB4 XCB ENB CB1 VDD sg13_lv_pmos w=3u l=0.13u $ series stack, raises 9 fF in 40 ps
-XDCA1 BCA XCA DCA1 VSS sg13_lv_nmos w=1.4u l=0.13u $ series stack, falls about as fast as a half rises
-XDCA2 DCA1 PRL VREFN VSS sg13_lv_nmos w=1.4u l=0.13u $ series stack, opens as the precharge starts
+XDCA1 BCA XCA DCA1 VSS sg13_lv_nmos w=1u l=0.13u $ series stack, falls about as fast as a half rises
+XDCA2 DCA1 PRL VREFN VSS sg13_lv_nmos w=1u l=0.13u $ series stack, opens as the precharge starts
 XDCA3 BCA XCA VREFP VDD sg13_lv_pmos w=4u l=0.13u $ holds the rest level against the top plates' 0.4 V fall
 XDCA4 BCA PRL VREFP VDD sg13_lv_pmos w=3u l=0.13u $ return
 XRCA BCA PRE VREFP VSS sg13_lv_nmos w=2u l=0.13u $ return, full gate drive up to 0.5 V
-XDCB1 BCB XCB DCB1 VSS sg13_lv_nmos w=1.4u l=0.13u $ series stack, falls about as fast as a half rises
-XDCB2 DCB1 PRL VREFN VSS sg13_lv_nmos w=1.4u l=0.13u $ series stack, opens as the precharge starts
+XDCB1 BCB XCB DCB1 VSS sg13_lv_nmos w=1u l=0.13u $ series stack, falls about as fast as a half rises
+XDCB2 DCB1 PRL VREFN VSS sg13_lv_nmos w=1u l=0.13u $ series stack, opens as the precharge starts
 XDCB3 BCB XCB VREFP VDD sg13_lv_pmos w=4u l=0.13u $ holds the rest level against the top plates' 0.4 V fall
 XDCB4 BCB PRL VREFP VDD sg13_lv_pmos w=3u l=0.13u $ return
 XRCB BCB PRE VREFP VSS sg13_lv_nmos w=2u l=0.13u $ return, full gate drive up to 0.5 V
