@@ -955,11 +955,43 @@ Power over 3 mW at tt
 
 - **Failed:** the sine bench read 3.0022 mW at tt against power_tt's 3 mW (CI run of commit 590c30a): 2.741 mW
   from VDD and 0.262 mW from the references. The CI run of commit 2720afe read 2.7032 mW.
-- **Cause:** not measured apart yet. Between the two runs the DAC halves were made faster (16 um drivers, which
-  switch between the references, and a wider enable latch and NAND gates on VDD, commit e978f2a), each DAC gained
-  19 pF of reference decoupling (commit 9871669; its gate leakage is 77 nA at 0.8 V, a scratch operating point),
-  and the shorter search of commit 590c30a gives other gain codes, and with them other integration times.
-- **Fix:** none yet; power_tt stands in signoff/pending with this figure.
+- **Cause:** the faster DAC halves of commit e978f2a. In the whole adc_top on a sine at 31/64 of the sample rate,
+  at fixed codes, the DACs of that commit drew 3.018 mW, the same DACs without their 19 pF gate capacitor
+  3.008 mW, and the DACs before it 2.709 mW, so the decoupling costs nothing that shows (figures from a filed
+  report, not run again here). A scratch copy of benches/steps.sp with each DAC on ammeters of its own gave the
+  charge that res_dac draws from VDD in one subtraction cycle at tt: 437 fC, against 292 fC before commit e978f2a.
+  Putting one group back at a time took off
+  47 fC for the driver PMOS and rest NMOS, 34 fC for the NAND gates, 34 fC for the enable latch, 25 fC for the
+  returns and 5 fC for the common-mode stack. It is charge switched on VDD in every cycle, on EN, PRE and the
+  driver gates of the selected halves. In the same bench at ss_cold (5 ps steps) the 16 um drivers bought little:
+  the step settled within 1 mV 0.78 ns after EDGE, and 0.79 ns with the earlier 6 um drivers, 3 um returns and
+  0.7 um common-mode stack and the latch and NAND gates unchanged.
+- **Fix:** the halves are sized for a 13 um driver PMOS, with 2.5 um rest NMOS, 5 um returns, an enable latch of
+  1.5 um, 4 um and 4 um, and a 1 um common-mode stack, and the NAND gates keep 2 um NMOS and 4 um release PMOS.
+  Per subtraction cycle at tt res_dac draws 393 fC from VDD, and at ss_cold its step settles within 1 mV 0.70 ns
+  and within 0.3 mV 0.88 ns after EDGE, against 0.78 and 0.88 ns for the cells of commit 9871669. The sine bench
+  reads 2.9079 mW at tt (2.670 mW from VDD and 0.238 mW from the references) with SNDR at 33.561 dB
+  (``DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml sine --corner tt``), and the ramp gives no
+  missing code at tt and ff_hot, 5 at ss_cold, and no step backward at any corner (the same command with ``ramp
+  --corner C``). These runs shared the machine with each other. Three sizings were run:
+
+  - A 10 um driver with 2 um rest NMOS, 4 um returns, NAND gates of 1.5 um and 3 um and the same latch and
+    common-mode stack read 2.8217 mW at tt (2.611 mW from VDD and 0.211 mW from the references) with SNDR at
+    33.301 dB, and residue_gain at 0.608, 0.398 and 0.377 % at tt, ss_cold and ff_hot, against 0.658, 0.489 and
+    0.499 %. At ss_cold its ramp gave one step against the ramp's direction (codes 53, 55, 54 at sample 213),
+    which ramp_monotonic does not allow and which the CI run of commit 590c30a did not give. Comparator five had
+    -1 mV at its input in that conversion and its outputs stayed between the levels for about 1.4 ns after EDGEA,
+    DAC five began to move with both decisions half high, and comparator six read CS(6) before the step had
+    settled. The same segment with the cells of commit 9871669 at the same codes put 16 mV at comparator five and
+    gave 54. It was not kept.
+  - The 13 um driver above, kept. At ss_cold its ramp gave 5 missing codes and no step backward.
+  - The 16 um driver and NAND gates of commit 9871669 with 3 um release PMOS, 5 um returns and the latch and
+    common-mode stack above drew 396 fC a cycle and its ramp at ss_cold also gave 5 missing codes and no step
+    backward. It saves less than the 13 um driver, so it was not kept.
+
+  A one-bit stage has no room for a late decision. Any sizing moves the levels that reach each comparator, and a
+  conversion that puts about 1 mV at a comparator's input at ss_cold can still cost a code; no figure here
+  bounds how often.
 
 Stage one's deviation in conversion at ss_cold
 ----------------------------------------------

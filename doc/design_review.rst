@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed twice before design work, by reading and hand calculation only. The first review found
 the ten faults R1 to R10; the second raised four more cases (S1 to S4). The first circuit was then reviewed with
-its CI run and profiling runs (V1 to V10), and its calibration paths and model by hand (W1 to W4). The table keeps
+its CI run and profiling runs (V1 to V11), and its calibration paths and model by hand (W1 to W4). The table keeps
 what each one became in this circuit and which run covers it. "Run" says whether that run has been made on the
 circuit as it stands.
 
@@ -222,6 +222,13 @@ circuit as it stands.
      - hides a fault
      - Term fitted, printed with the fit's residual; faster DAC halves; 19 pF reference decoupling a DAC.
      - residue bench, settling_error_k_mv
+     - yes
+   * - V11
+     - The faster DAC halves of V10 took power over 3 mW at tt.
+     - fails power_tt
+     - Halves resized for a 13 um driver, with a smaller latch, returns and common-mode stack. The step still
+       settles within 1 mV 0.70 ns after EDGE at ss_cold.
+     - sine bench, power_mw; residue bench
      - yes
    * - W1
      - The test step raises one side only, so the common mode moves by 80 mV.
