@@ -973,7 +973,9 @@ Power over 3 mW at tt
   reads 2.9079 mW at tt (2.670 mW from VDD and 0.238 mW from the references) with SNDR at 33.561 dB
   (``DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml sine --corner tt``), and the ramp gives no
   missing code at tt and ff_hot, 5 at ss_cold, and no step backward at any corner (the same command with ``ramp
-  --corner C``). These runs shared the machine with each other. Three sizings were run:
+  --corner C``). These runs shared the machine with each other. The clean-clone CI run of commit dae575f gave the
+  same power, SNDR and codes, and residue_gain at 0.658, 0.278 and 0.466 % at tt, ss_cold and ff_hot. Three
+  sizings were run:
 
   - A 10 um driver with 2 um rest NMOS, 4 um returns, NAND gates of 1.5 um and 3 um and the same latch and
     common-mode stack read 2.8217 mW at tt (2.611 mW from VDD and 0.211 mW from the references) with SNDR at

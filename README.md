@@ -23,15 +23,12 @@ d1..d6 --> align (kit flip-flops) --> D[5:0], three cycles after sampling
 
 ## Results
 
-The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit 590c30a (93.4 minutes of wall time,
-690 CPU minutes under `/usr/bin/time`), one for each configuration. Each status says whether the figure comes from
-the schematic or from an extracted layout: the comparator and the sampler are drawn and extracted, every other cell
-is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for signoff/sampler.toml, whose
-SNDR row is met on the schematic but stays open while six of its cells are not drawn, and SIGNOFF FAIL for
-signoff/decisionpipe.toml, whose power row read 3.0022 mW against 3 mW; that row stands in signoff/pending since
-that run (see the design notes, "Power over 3 mW at tt"). Commits after 590c30a change only the documents and
-signoff/pending; the clean-clone CI run of commit 2eebae0 gave the same figures, ended SIGNOFF OPEN for
-signoff/decisionpipe.toml, and took 104.1 minutes of wall time and 749 CPU minutes of user time.
+The tables are signoff's spec/table.md of the clean-clone `.ci/run` of commit dae575f (53.5 minutes of wall time,
+396 CPU minutes of user time under `/usr/bin/time`), one for each configuration. Each status says whether the figure
+comes from the schematic or from an extracted layout: the comparator and the sampler are drawn and extracted, every
+other cell is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for
+signoff/sampler.toml, whose SNDR row is met on the schematic but stays open while six of its cells are not drawn,
+and SIGNOFF OPEN for signoff/decisionpipe.toml.
 amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one misses
 the 5 mV limit over ±0.32 V at the codes that the search gives there.
 
@@ -41,14 +38,14 @@ signoff/decisionpipe.toml:
 |---|---|---|---|---|---|---|---|
 | Transistors, trims from the calibration applied: codes that never occur on a 256-sample ramp just beyond full scale | at most 0 | 5 | codes | ss_cold | 0 | 5 | missed on the schematic |
 | Transistors, trims applied: steps against the ramp's direction on the same ramp | at most 0 | 0 | steps | tt | 0 | 0 | met on the schematic |
-| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.616 | dB | tt | 33.616 | 33.616 | met on the schematic |
-| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 3.0022 | mW | tt | 3.0022 | 3.0022 | missed on the schematic |
-| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 4.2319 | mV | ss_cold | 0.7816 | 4.2319 | met on the schematic |
-| Reported: the same bench with the auxiliary pair off | no limit | 8.5942 | mV | tt | 6.9871 | 12.615 | measured on the schematic (stretch) |
+| Transistors, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.561 | dB | tt | 33.561 | 33.561 | met on the schematic |
+| Transistors, typical, 250 MS/s, 1.2 V: power from every supply and reference, bench clock source excluded | at most 3 | 2.9079 | mW | tt | 2.9079 | 2.9079 | met on the schematic |
+| Stage-one amplifier (extracted once drawn): deviation from the best line over ±0.32 V input, referred to the input | at most 5 | 4.3128 | mV | ss_cold | 0.873 | 4.3128 | met on the schematic |
+| Reported: the same bench with the auxiliary pair off | no limit | 8.6026 | mV | tt | 6.9974 | 12.345 | measured on the schematic (stretch) |
 | Comparator offset magnitude after trim, fixed mismatch seeds | at most 3 | 1.4258 | mV | tt sample 4 | 0.019531 | 1.4258 | met |
 | Reported: comparator offset magnitude before trim, fixed mismatch seeds | no limit | 1.4648 | mV | tt sample 1 | 0.41016 | 22.09 | measured (stretch) |
 | Offset trim bank: the smaller of its two reaches | at least 30 | 39.141 | mV | ss_cold sample 4 | 39.141 | 71.523 | met |
-| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 0.658 | % | tt | 0.489 | 0.658 | met on the schematic |
+| Largest \|residue gain / 2 - 1\| of the five stages after calibration | at most 1 | 0.6576 | % | tt | 0.2783 | 0.6576 | met on the schematic |
 | Largest step of any amplifier's gain trim | at most 0.5 | 0.3079 | % | ff_hot | 0.2582 | 0.3079 | met on the schematic |
 | Model with block figures of that corner and seed, input near fs/2, after calibration: SNDR | at least 32 |  | dB |  |  |  | not measured |
 | Stretch: model SNDR | at least 34 |  | dB |  |  |  | not measured (stretch) |
@@ -60,12 +57,12 @@ signoff/decisionpipe.toml:
 | Calibration engine, worst setup or hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | Calibration engine, worst setup or hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
 | align on kit flip-flops and align as logic, each against the code of the decisions fed to it, 24 random samples | at most 0 | 0 | codes | tt | 0 | 0 | met on the schematic |
-| Whole converter at the trims applied, CS(1) precharged by its own tamp on clkgen's edges: \|residue gain of stage 1 / 2 - 1\| | at most 1 | 0.658 | % | tt | 0.2646 | 0.658 | met on the schematic |
-| Whole converter at the trims applied, CS(2) precharged by its own tamp on clkgen's edges: \|residue gain of stage 2 / 2 - 1\| | at most 1 | 0.4898 | % | tt | 0.2905 | 0.4898 | met on the schematic |
-| Whole converter at the trims applied, CS(3) precharged by its own tamp on clkgen's edges: \|residue gain of stage 3 / 2 - 1\| | at most 1 | 0.2756 | % | ss_cold | 0.1195 | 0.2756 | met on the schematic |
-| Whole converter at the trims applied, CS(4) precharged by its own tamp on clkgen's edges: \|residue gain of stage 4 / 2 - 1\| | at most 1 | 0.2838 | % | tt | 0.2139 | 0.2838 | met on the schematic |
-| Whole converter at the trims applied, CS(5) precharged by its own tamp on clkgen's edges: \|residue gain of stage 5 / 2 - 1\| | at most 1 | 0.489 | % | ss_cold | 0.0374 | 0.489 | met on the schematic |
-| clkgen and two tamps with their loads: shortest precharge window of CS(k) over every gain code | at least 0.35 | 0.37612 | ns | ss_cold | 0.37612 | 0.74363 | met on the schematic |
+| Whole converter at the trims applied, CS(1) precharged by its own tamp on clkgen's edges: \|residue gain of stage 1 / 2 - 1\| | at most 1 | 0.6576 | % | tt | 0.2432 | 0.6576 | met on the schematic |
+| Whole converter at the trims applied, CS(2) precharged by its own tamp on clkgen's edges: \|residue gain of stage 2 / 2 - 1\| | at most 1 | 0.4335 | % | tt | 0.0838 | 0.4335 | met on the schematic |
+| Whole converter at the trims applied, CS(3) precharged by its own tamp on clkgen's edges: \|residue gain of stage 3 / 2 - 1\| | at most 1 | 0.2181 | % | tt | 0.1518 | 0.2181 | met on the schematic |
+| Whole converter at the trims applied, CS(4) precharged by its own tamp on clkgen's edges: \|residue gain of stage 4 / 2 - 1\| | at most 1 | 0.2181 | % | ss_cold | 0.1002 | 0.2181 | met on the schematic |
+| Whole converter at the trims applied, CS(5) precharged by its own tamp on clkgen's edges: \|residue gain of stage 5 / 2 - 1\| | at most 1 | 0.2783 | % | ss_cold | 0.0315 | 0.2783 | met on the schematic |
+| clkgen and two tamps with their loads: shortest precharge window of CS(k) over every gain code | at least 0.35 | 0.37614 | ns | ss_cold | 0.37614 | 0.74363 | met on the schematic |
 | Reported: the comparator output latch's deadband, inputs near the threshold after a decision the other way, at every corner | no limit | 0.23438 | mV | tt | 0.078125 | 0.78125 | measured on the schematic (stretch) |
 
 signoff/comparator.toml:
@@ -78,7 +75,7 @@ signoff/sampler.toml:
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.358 | dB | tt | 33.358 | 33.358 | met on the schematic |
+| Whole converter with the extracted sampler, typical, 250 MS/s, input near fs/2, trims applied: SNDR | at least 32 | 33.212 | dB | tt | 33.212 | 33.212 | met on the schematic |
 
 ## Use
 
@@ -128,29 +125,28 @@ search.
 
 CPU time of single bench runs. Command benches are counted from the CPU seconds that every ngspice run leaves beside
 its log (`python3 -m decisionpipe.cost FOLDER`, which splits off the characterisation), in the clean-clone CI run
-of commit 2eebae0 on 8 cores (a 2.0 GHz Xeon) shared by all its runs. Deck benches are counted with `/usr/bin/time`
+of commit dae575f on 8 cores (a 2.0 GHz Xeon) shared by all its runs. Deck benches are counted with `/usr/bin/time`
 around `signoff sim`: timing and steps on the cells of commit 9871669 beside that commit's CI run, the comparator and
 deadband on earlier commits with the same cells, on machines that may have been faster.
 
 | Bench, one run | Characterisation, CPU min | Rest, CPU min |
 |---|---|---|
-| ramp, each corner (four 64-sample segments, align as logic) | 38.2 to 44.9 | 53.8 to 66.1 |
-| sine, tt (two 64-sample segments, align on kit flip-flops) | 44.7 | 43.8 |
-| sine, tt, signoff/sampler.toml (align as logic) | 45.2 | 31.6 |
-| residue, each corner (the search alone) | 40.0 to 46.5 | 0 |
-| linearity, each corner | 6.0 to 6.8 | 16.6 to 18.1 |
-| align, each corner | | 4.2 to 4.3 |
+| ramp, each corner (four 64-sample segments, align as logic) | 20.3 to 23.4 | 30.2 to 36.9 |
+| sine, tt (two 64-sample segments, align on kit flip-flops) | 23.9 | 24.3 |
+| sine, tt, signoff/sampler.toml (align as logic) | 23.5 | 18.3 |
+| residue, each corner (the search alone) | 19.6 to 22.6 | 0 |
+| linearity, each corner | 3.5 to 3.9 | 8.4 to 9.2 |
+| align, each corner | | 1.7 to 1.8 |
 | comparator, one seed at tt (extracted, 70 transistors; commit 7fe7cb3) | | 1.1 |
 | deadband, each corner (clocked by clkgen; commits 4fbd635 and 55f15b5, whose comparator and clkgen are the same) | | 1.0 to 1.2 |
 | timing, each corner (commit 9871669, beside its CI run on a machine loaded about three times over) | | 1.16 |
 | steps, each corner (commit 9871669, beside its CI run on a machine loaded about three times over) | | 1.8 to 2.0 |
 
-On an idle machine the residue bench took 33.0, 28.1 and 28.5 CPU minutes at tt, ss_cold and ff_hot
-(`DECISIONPIPE_WORKERS=4 signoff sim signoff/decisionpipe.toml residue --corner C` at commit 590c30a). The CI run of
-commit 590c30a took 93.4 minutes of wall time and 690 CPU minutes, within the 120 minutes that CI is given and
-against an aim of 30 minutes; that of commit 2eebae0, with the same benches, took 104.1 minutes and 749 CPU minutes
-of user time; that of commit 9871669, with four converter rounds of 32 levels at trtol 3 in every
-search, did not finish within the 120 minutes.
+The CI run of commit dae575f took 53.5 minutes of wall time and 396 CPU minutes of user time, within the 120 minutes
+that CI is given and against an aim of 30 minutes. That of commit 2eebae0, with the earlier DAC halves, took 104.1
+minutes and 749 CPU minutes on a machine of the same kind. How much of the fall the smaller halves account for has
+not been measured apart. The align bench, whose deck holds no residue DAC, fell from 4.2 to 1.8 CPU minutes a
+corner too, so the state of the machine accounts for part of it.
 
 ## Layout of the project
 
