@@ -955,17 +955,16 @@ Power over 3 mW at tt
 
 - **Failed:** the sine bench read 3.0022 mW at tt against power_tt's 3 mW (CI run of commit 590c30a): 2.741 mW
   from VDD and 0.262 mW from the references. The CI run of commit 2720afe read 2.7032 mW.
-- **Cause:** the faster DAC halves of commit e978f2a. In the whole adc_top on a sine at 31/64 of the sample rate,
-  at fixed codes, the DACs of that commit drew 3.018 mW, the same DACs without their 19 pF gate capacitor
-  3.008 mW, and the DACs before it 2.709 mW, so the decoupling costs nothing that shows (figures from a filed
-  report, not run again here). A scratch copy of benches/steps.sp with each DAC on ammeters of its own gave the
-  charge that res_dac draws from VDD in one subtraction cycle at tt: 437 fC, against 292 fC before commit e978f2a.
-  Putting one group back at a time took off
-  47 fC for the driver PMOS and rest NMOS, 34 fC for the NAND gates, 34 fC for the enable latch, 25 fC for the
-  returns and 5 fC for the common-mode stack. It is charge switched on VDD in every cycle, on EN, PRE and the
-  driver gates of the selected halves. In the same bench at ss_cold (5 ps steps) the 16 um drivers bought little:
-  the step settled within 1 mV 0.78 ns after EDGE, and 0.79 ns with the earlier 6 um drivers, 3 um returns and
-  0.7 um common-mode stack and the latch and NAND gates unchanged.
+- **Cause:** the faster DAC halves of commit e978f2a. In the whole adc_top on a sine at 31/64 of the sample rate, at
+  fixed codes, the DACs of that commit drew 3.018 mW, the same DACs without their 19 pF gate capacitor 3.008 mW, and
+  the DACs before it 2.709 mW, so the decoupling costs nothing that shows (figures from a filed report, not run
+  again here). A scratch copy of benches/steps.sp with each DAC on ammeters of its own gave the charge that res_dac
+  draws from VDD in one subtraction cycle at tt: 437 fC, against 292 fC before commit e978f2a. Putting one group
+  back at a time took off 47 fC for the driver PMOS and rest NMOS, 34 fC for the NAND gates, 34 fC for the enable
+  latch, 25 fC for the returns and 5 fC for the common-mode stack. It is charge switched on VDD in every cycle, on
+  EN, PRE and the driver gates of the selected halves. In the same bench at ss_cold (5 ps steps) the 16 um drivers
+  bought little: the step settled within 1 mV 0.78 ns after EDGE, and 0.79 ns with the earlier 6 um drivers, 3 um
+  returns and 0.7 um common-mode stack and the latch and NAND gates unchanged.
 - **Fix:** the halves are sized for a 13 um driver PMOS, with 2.5 um rest NMOS, 5 um returns, an enable latch of
   1.5 um, 4 um and 4 um, and a 1 um common-mode stack, and the NAND gates keep 2 um NMOS and 4 um release PMOS.
   Per subtraction cycle at tt res_dac draws 393 fC from VDD, and at ss_cold its step settles within 1 mV 0.70 ns
@@ -998,15 +997,15 @@ Power over 3 mW at tt
 Stage one's deviation in conversion at ss_cold
 ----------------------------------------------
 
-- **Failed:** the documents said that in the whole converter at ss_cold the schematic stage one gave 4.73 mV
-  against amp_linearity's 5 mV. That figure came from the last converter round of an earlier search (32 levels
-  over ±0.31 V, CI run of commit 9871669). At the codes that the present search gives at ss_cold (TG 156, 205,
-  135, 141, 138; TA 28, 31, 31, 31, 29; TC -2, -1, -2, -1, -2, -1), with stage one's residue fitted against its
-  held input with one slope, one step and one offset as the linearity bench fits it, the deviation is 5.9 mV over
-  ±0.32 V (84 held levels), 5.7 mV over ±0.31 V and 5.4 mV over ±0.30 V.
+- **Failed:** the documents said that in the whole converter at ss_cold the schematic stage one gave 4.73 mV against
+  amp_linearity's 5 mV. That figure came from the last converter round of an earlier search (32 levels over ±0.31 V,
+  CI run of commit 9871669). On the cells of commit 9871669, at the codes that the search gave at ss_cold there (TG
+  156, 205, 135, 141, 138; TA 28, 31, 31, 31, 29; TC -2, -1, -2, -1, -2, -1), with stage one's residue fitted
+  against its held input with one slope, one step and one offset as the linearity bench fits it, the deviation is
+  5.9 mV over ±0.32 V (84 held levels), 5.7 mV over ±0.31 V and 5.4 mV over ±0.30 V.
 - **Cause:** the search's converter rounds hold 16 levels, which reach only -0.29 to +0.27 V at stage one's
   input. Fitted the same way, those rounds give 4.3 to 4.6 mV, in line with 4.8 mV over ±0.28 V on the 84 levels,
   so the shorter span kept the figure under the limit.
-- **Fix:** the README and the design review state that stage one misses the limit in conversion at ss_cold over
-  ±0.32 V. The row binds for the extracted amplifier, which stays listed (layout_amp_lin); none of these figures
-  were run again here.
+- **Fix:** the README and the design review state that stage one missed the limit in conversion at ss_cold over
+  ±0.32 V on those cells. The row binds for the extracted amplifier, which stays listed (layout_amp_lin); none of
+  these figures were run again here, nor on the DAC halves of commit b7ff2b8.

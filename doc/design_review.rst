@@ -155,9 +155,10 @@ circuit as it stands.
        output switches are 16 um in two fingers: 1.93, 4.63 and 2.48 mV at tt, ss_cold and ff_hot on the
        schematic (linearity bench on the cells of commit 4fbd635), and 4.72 mV at ss_cold with the larger DAC
        units of commit 55f15b5. The 3.5 mV aim misses at ss_cold, and the
-       crossed corners ff_hot_low and ss_cold_bcs miss the limit (listed). amp_linearity is met by stage one in
-       its fixture; in the whole converter at ss_cold the schematic stage one misses the 5 mV limit over ±0.32 V
-       at the codes that the search gives there.
+       crossed corner ff_hot_low misses the limit (listed). amp_linearity is met by stage one in
+       its fixture; in the whole converter at ss_cold the schematic stage one missed the 5 mV limit over ±0.32 V
+       at the codes that the search gave there on the cells of commit 9871669, not run again on the present DAC
+       halves.
      - linearity bench at every corner
      - yes
    * - V4

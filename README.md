@@ -29,8 +29,9 @@ comes from the schematic or from an extracted layout: the comparator and the sam
 other cell is schematic. That run ended SIGNOFF PASS for signoff/comparator.toml, SIGNOFF OPEN for
 signoff/sampler.toml, whose SNDR row is met on the schematic but stays open while six of its cells are not drawn,
 and SIGNOFF OPEN for signoff/decisionpipe.toml.
-amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one misses
-the 5 mV limit over ±0.32 V at the codes that the search gives there.
+amp_linearity is met by stage one in its fixture. In the whole converter at ss_cold the schematic stage one missed
+the 5 mV limit over ±0.32 V at the codes that the search gave there on the cells of commit 9871669; that figure has
+not been run again on the present DAC halves.
 
 signoff/decisionpipe.toml:
 
